@@ -1,55 +1,25 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lm import macro_checks, waves  # noqa: E402
+from lm import macro_checks, post  # noqa: E402
 from lm.macro_checks import NS  # noqa: E402
-from lm.measure import MeasureError  # noqa: E402
-from lm.patterns import MACRO, ROWS  # noqa: E402
+from lm.patterns import MACRO  # noqa: E402
+from lm.post import BRANCH, MATCHES, MATCHLINES  # noqa: E402
 
-MATCHES = [f"v(match_{row})" for row in range(ROWS)]
-MATCHLINES = [f"v(xdut.ml_{row})" for row in range(ROWS)]
-BRANCH = ("i(vsense)", "vsense#branch")
 VECTORS = ["v(search)", "v(valid)", "v(vdd)", BRANCH, "v(vref)", "v(xdut.sclk)", "v(xdut.vddv)",
            "v(xdut.rsl)", "v(xdut.xsc.det)"] + MATCHES + MATCHLINES
 
 
-class InputError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise InputError(f"{name} is not set")
-    return value
-
-
-def supply_volts():
-    text = setting("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise InputError(f"SIGNOFF_VDD {text!r} is not a number") from None
-    if not vdd > 0:
-        raise InputError(f"SIGNOFF_VDD {vdd} V is not positive")
-    return vdd
-
-
 def figures(folder, vdd):
-    time, column = waves.read_waves(folder / "waves.txt", VECTORS)
-    stored = waves.read_values(folder / "storage.txt")
-    seconds = waves.read_transient_seconds(folder / "run.log")
+    time, column, stored, seconds = post.read_run(folder, VECTORS)
     matches = [column[name] for name in MATCHES]
     matchlines = [column[name] for name in MATCHLINES]
     vddv, sclk = column["v(xdut.vddv)"], column["v(xdut.sclk)"]
     rises = macro_checks.search_rises(time, column["v(search)"], vdd, MACRO)
 
     # FIGURES
-    # Each figure is computed on its own so that one failure does not hide the
-    # others. The script still exits non-zero at the end.
     def errors():
         flag_errors, checked = macro_checks.flag_errors(time, column["v(valid)"], matches, vdd, MACRO, rises)
         stored_errors = macro_checks.storage_errors(stored, vdd, MACRO.entries_at(MACRO.stop_ns))
@@ -70,27 +40,8 @@ def figures(folder, vdd):
         lambda: [("e_search_pj", macro_checks.search_energy(time, column["v(vdd)"], column[BRANCH[0]], MACRO) * 1e12)],
         lambda: [("cpu_s_per_ns", macro_checks.cpu_per_ns(seconds, time))],
     ]
-    results, failures = [], []
-    for step in steps:
-        try:
-            results += step()
-        except MeasureError as error:
-            failures.append(str(error))
-    return results, failures
-
-
-def main():
-    try:
-        results, failures = figures(Path(setting("SIGNOFF_DIR")), supply_volts())
-    except (InputError, waves.WaveFileError, MeasureError) as error:
-        print(f"post_macro: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    for failure in failures:
-        print(f"post_macro: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return post.collect(steps)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main("post_macro", figures))

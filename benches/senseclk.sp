@@ -1,6 +1,7 @@
 Replica matchline, detector and sense clock, one search
 .param vdd=1.2
 .param vref_frac=0.78
+.csparam supply={vdd}
 
 * SUPPLIES
 vsup vdd_pin 0 {vdd}
@@ -75,33 +76,62 @@ xms_12 mlx vref go sclk 0 f12 d12 vddv 0 lm_mlsense
 xms_13 mlx vref go sclk 0 f13 d13 vddv 0 lm_mlsense
 xms_14 mlx vref go sclk 0 f14 d14 vddv 0 lm_mlsense
 xms_15 mlx vref go sclk 0 f15 d15 vddv 0 lm_mlsense
-xsc rml sclk vddv 0 lm_senseclk
+xsc rml 0 sclk vddv 0 lm_senseclk
 cw_sclk sclk 0 10f
 
 * STATIC TRIP
 * a second detector on a swept input, loaded as the first
 vsw rsw 0 0
-xsw rsw sclk_sw vddv 0 lm_senseclk
+xsw rsw 0 sclk_sw vddv 0 lm_senseclk
 csw sclk_sw 0 130f
 
 .control
 set num_threads=1
 option klu
 tran 2p 8n
-meas tran t_rsl when v(rsl)={vdd/2} rise=1
-meas tran t_det when v(xsc.det)={vdd/2} rise=1
-meas tran t_sclk when v(sclk)={vdd/2} rise=1
-meas tran vddv_at_det find v(vddv) at=t_det
-meas tran trip_v find v(rml) at=t_det
-meas tran t_done when v(rdone)={vdd/2} rise=1
+
+* MEASUREMENTS
+* each one starts from a value that no measurement returns, because a failed meas keeps the old value
+let half = supply / 2
+foreach name t_rsl t_det t_sclk vddv_at_det trip_v t_done
+  let $name = -1e30
+end
+meas tran t_rsl when v(rsl)=half rise=1
+meas tran t_det when v(xsc.det)=half rise=1 td=$&t_rsl
+meas tran t_sclk when v(sclk)=half rise=1 td=$&t_det
+meas tran vddv_at_det find v(vddv) at=$&t_det
+meas tran trip_v find v(rml) at=$&t_det
+meas tran t_done when v(rdone)=half rise=1 td=$&t_sclk
+foreach name t_rsl t_det t_sclk vddv_at_det trip_v t_done
+  let value = $name
+  if value lt -1e29
+    echo measurement $name failed
+    quit 1
+  end
+end
+
+* FIGURES
 let trip_frac = trip_v / vddv_at_det
 let t_fall_ns = (t_det - t_rsl) * 1e9
 let t_buffer_ns = (t_sclk - t_det) * 1e9
 let t_decide_ns = (t_done - t_sclk) * 1e9
 print trip_v trip_frac t_fall_ns t_buffer_ns t_decide_ns
-dc vsw 0 1.4 1m
-meas dc trip_static_v when v(xsw.det)={vdd/2} fall=1
-let trip_static_frac = trip_static_v / {vdd}
+
+* STATIC TRIP
+dc vsw 0 $&supply 1m
+let half = supply / 2
+let trip_static_v = -1e30
+let vddv_static = -1e30
+meas dc trip_static_v when v(xsw.det)=half fall=1
+meas dc vddv_static find v(vddv) when v(xsw.det)=half fall=1
+foreach name trip_static_v vddv_static
+  let value = $name
+  if value lt -1e29
+    echo measurement $name failed
+    quit 1
+  end
+end
+let trip_static_frac = trip_static_v / vddv_static
 print trip_static_frac
 .endc
 .end

@@ -3,26 +3,30 @@
 
 * X BIT
 * pull-downs at minimum L, where the kit's off current is lowest at narrow width
+* [leakage fast_hot nmos 0.15/0.13: 1.11 nA]
 xnx  xb x  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnxb x  xb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* long, weak pull-ups: low leakage, and easy to overwrite
-xpx  xb x  vdd vdd sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpxb x  xb vdd vdd sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* long, weak pull-ups: at L=1.0 they leak 0.12 nA at fast_hot, and are easy to overwrite
+* [gmid typ pmos L=1.0 vgs=1.2: 28 uA/um], taken at typ because the tables hold no sf corner
+xpx  xb x  vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpxb x  xb vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * access twice the pull-up width, for write margin at sf
+* [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
 xax  blx  wl x  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xaxb blxb wl xb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Y BIT
 xny  yb y  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnyb y  yb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpy  yb y  vdd vdd sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpyb y  yb vdd vdd sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpy  yb y  vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpyb y  yb vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xay  bly  wl y  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xayb blyb wl yb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * COMPARE STACKS
 * data device on the matchline side, so that no internal node is shared onto a precharged ml
 * 0.4 um stacks discharge a 40 fF matchline by 0.5 V in about 0.25 ns at slow
+* [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
 xcy  ml  y   ny  vss sg13_lv_nmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.38u pd=1.48u
 xcsl ny  sl  vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=0.38u
 xcx  ml  x   nx  vss sg13_lv_nmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.38u pd=1.48u

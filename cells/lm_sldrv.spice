@@ -4,6 +4,7 @@
 * KEY LATCH
 * open while go is low, closed while go is high, so a key that moves after search falls
 * cannot reach a running search; kept in the gated domain, where it draws nothing in power-down
+* clocked stage [inverter slow_hot FO5.3: 90.7 ps], keyt inverter [inverter slow_hot FO2: 54.6 ps]
 xng  gob  go   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpg  gob  go   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xni1 ni1  key  vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u
@@ -20,6 +21,7 @@ xpf2 keyb gob  pf1  vddv sg13_lv_pmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.3
 
 * ENABLE GATES
 * keyt and keyb settle before go arrives, so neither line pulses on a stale bit
+* [inverter slow_hot FO3: 65.5 ps]
 xna1 sln  go   na1  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=0.38u pd=2.28u
 xna2 na1  keyt vss  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=0.38u
 xpa1 sln  go   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -31,6 +33,7 @@ xpb2 slbn keyb vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 
 * LINE DRIVERS
 * each line carries 17 compare gates and 10 fF of wire, about 28 fF
+* [inverter slow_hot FO5.9: 97.4 ps]
 xns  sl  sln  vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xps  sl  sln  vddv vddv sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnsb slb slbn vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,6 +41,7 @@ xpsb slb slbn vddv vddv sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 
 * PARK
 * driven from the always-on side, so both lines stay low while vddv is clamped or ramping
+* [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
 xkp  sl  park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkpb slb park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends lm_sldrv

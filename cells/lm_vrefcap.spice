@@ -1,8 +1,11 @@
 * Reference reservoir beside the latch column
 .subckt lm_vrefcap vref vss
 
-* MIM, two 26 um squares, 2.03 pF at 1.5 fF/um2
-* holds the kick of 17 latches firing on one edge (about 15 fC) under 10 mV
+* MIM, four 26 um squares, 4.06 pF at 1.5 fF/um2
+* 17 latches kick about 60 fC into vref at fast_hot; with two squares the macro bench saw a
+* 29 mV dip there, against the 20 mV that the kick may take of the margin
 xc1 vref vss cap_cmim w=26u l=26u
 xc2 vref vss cap_cmim w=26u l=26u
+xc3 vref vss cap_cmim w=26u l=26u
+xc4 vref vss cap_cmim w=26u l=26u
 .ends lm_vrefcap

@@ -182,6 +182,47 @@ Special cases
   negative (PMOS at L = 1 and 2 um). These rows lie below the gm/ID peak and
   are never used by a gm/ID lookup.
 
+Citations in the cells
+----------------------
+
+Each first-cut size in ``cells/`` names the table entry it was taken from, in
+square brackets in the comment above its device or group. A citation takes
+one of three forms:
+
+========  ===================================================  ========================================================
+Table     Example                                              Entry
+========  ===================================================  ========================================================
+gm/ID     ``[gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]``  the unit's column at ``vgs=`` or ``gm/ID=`` on one curve
+leakage   ``[leakage fast_hot pmos 1.0/0.25: 1.47 nA]``        magnitude of i_drain_a at W/L
+inverter  ``[inverter slow_hot FO6.3: 102 ps]``                tpd_s, or tphl_s and tplh_s after ``fall`` or ``rise``
+========  ===================================================  ========================================================
+
+The unit selects the gm/ID column: uA/um for id_per_w, V for vgs, 1/V for
+gm_id, GHz for ft_hz and fF/um for cgg_per_w. Leakage is given in pA, nA or
+uA and delay in ps, always to 2 or 3 significant digits.
+
+- A switch cites its ID/W at \|VGS\| = vdd and slow_hot, which is the weaker
+  slow corner at full gate drive for every length in the cells.
+- A device that is off in power-down cites its off current at fast_hot. A
+  width off the table's grid cites the 1 um row, per um.
+- A gate cites the reference inverter's delay at slow_hot and the fan-out it
+  sees. The fan-out is the load over the input of an inverter of equal drive,
+  with a stack of two counted as one device of half the width. Where one
+  edge matters, only the device that drives it is scaled against the
+  reference (0.5 um NMOS for a falling output, 1.0 um PMOS for a rising one)
+  and the citation names the edge. Loads are taken from cgg_per_w at
+  \|VGS\| = vdd and slow_hot, where the reference inverter's input is 2.37 fF.
+- Capacitors, resistors, wire loads, keepers, repeats of a cited device, and
+  gates whose load lies outside the cell or below a fan-out of 1 carry no
+  citation. Neither do the latch input pair, which is sized from the kit's
+  mismatch figure, and its cross-coupled devices.
+
+``tests/test_cell_citations.py`` reads every citation with
+``sizing/citations.py`` and looks the entry up in the committed tables. It
+fails when the entry does not exist, when the figure is off by more than the
+rounding of its last digit, or when no device of the cited type and length
+lies right below the comment.
+
 Rebuilding and checking
 -----------------------
 

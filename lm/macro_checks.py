@@ -47,24 +47,30 @@ def valid_edges(time, valid, vdd, start, stop):
     return first, len(rises), low or fell
 
 
-def flag_errors(time, valid, matches, vdd, sequence, rises):
-    """(errors, flags checked) over every search: wrong or unclean flags, valid edges and flag hold."""
+def search_flag_errors(time, valid, matches, vdd, sequence, rises):
+    """(errors, flags checked) of each search: wrong or unclean flags, valid edges and flag hold."""
     expected = sequence.expected()
-    errors = checked = 0
+    counts = []
     for index, ((start, stop), hold_end) in enumerate(zip(windows(time, rises), hold_ends(time, rises))):
         if len(expected[index]) != len(matches):
             raise MeasureError(f"search {index} expects {len(expected[index])} flags, {len(matches)} were given")
         first, count, fell = valid_edges(time, valid, vdd, start, stop)
-        errors += int(count > 1) + int(not fell)
+        errors = int(count > 1) + int(not fell)
         if first is None:
-            errors += len(matches)
+            counts.append((errors + len(matches), 0))
             continue
         for row, match in enumerate(matches):
             level = measure.logic_level(measure.value_at(time, match, first), vdd)
-            checked += 1
             errors += int(level != int(expected[index][row]))
             errors += int(len(measure.crossings(time, match, vdd / 2, "either", first, hold_end)) > 0)
-    return errors, checked
+        counts.append((errors, len(matches)))
+    return counts
+
+
+def flag_errors(time, valid, matches, vdd, sequence, rises):
+    """(errors, flags checked) over every search."""
+    counts = search_flag_errors(time, valid, matches, vdd, sequence, rises)
+    return sum(errors for errors, _ in counts), sum(checked for _, checked in counts)
 
 
 def _valid_rises(time, valid, vdd, rises):

@@ -143,7 +143,7 @@ WAKE = Sequence(
         Write(cycle=24, row=9, entry="XXXXXXXXXXXXXXXX", honoured=False),
     ],
     searches=[
-        Search(232.0, 0xFFFF, high_ns=7.0),    # pending across wake, full match in row 8
+        Search(232.0, 0xFFFF, high_ns=10.5),   # pending across wake, falls between go and valid at slow
         Search(290.0, 0x0000),
     ],
     stop_ns=300.0,

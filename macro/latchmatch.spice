@@ -14,11 +14,8 @@
 xctrl clk rst_n sleep search
 + we waddr_0 waddr_1 waddr_2 waddr_3 wake_ok
 + done_0 done_1 done_2 done_3 done_4 done_5 done_6 done_7 done_8 done_9 done_10 done_11 done_12 done_13 done_14 done_15 done_16
-+ flag_0 flag_1 flag_2 flag_3 flag_4 flag_5 flag_6 flag_7 flag_8 flag_9 flag_10 flag_11 flag_12 flag_13 flag_14 flag_15
-+ ready valid
-+ match_0 match_1 match_2 match_3 match_4 match_5 match_6 match_7 match_8 match_9 match_10 match_11 match_12 match_13 match_14 match_15
-+ hdr_on park go
-+ wen wl_en_0 wl_en_1 wl_en_2 wl_en_3 wl_en_4 wl_en_5 wl_en_6 wl_en_7 wl_en_8 wl_en_9 wl_en_10 wl_en_11 wl_en_12 wl_en_13 wl_en_14 wl_en_15
++ ready valid hdr_on park go_set
++ wen wl_en_n_0 wl_en_n_1 wl_en_n_2 wl_en_n_3 wl_en_n_4 wl_en_n_5 wl_en_n_6 wl_en_n_7 wl_en_n_8 wl_en_n_9 wl_en_n_10 wl_en_n_11 wl_en_n_12 wl_en_n_13 wl_en_n_14 wl_en_n_15
 + vdd vss lm_ctrl
 
 * ARRAY
@@ -32,6 +29,10 @@ xarr vdd vss ml_0 ml_1 ml_2 ml_3 ml_4 ml_5 ml_6 ml_7 ml_8 ml_9 ml_10 ml_11 ml_12
 + bly_0 bly_1 bly_2 bly_3 bly_4 bly_5 bly_6 bly_7 bly_8 bly_9 bly_10 bly_11 bly_12 bly_13 bly_14 bly_15
 + blyb_0 blyb_1 blyb_2 blyb_3 blyb_4 blyb_5 blyb_6 blyb_7 blyb_8 blyb_9 blyb_10 blyb_11 blyb_12 blyb_13 blyb_14 blyb_15
 + lm_array
+
+* GO DRIVER
+* on the gated rail, so it leaks nothing in power-down; go_set is low while the rail ramps
+xgo go go_set vddv vss sg13g2_buf_16
 
 * SEARCH-LINE DRIVERS
 xsd_0  key_0  go park sl_0  slb_0  vddv vss lm_sldrv
@@ -54,45 +55,46 @@ xsd_15 key_15 go park sl_15 slb_15 vddv vss lm_sldrv
 xsd_16 vdd     go park rsl   rslb   vddv vss lm_sldrv
 
 * MATCHLINE SENSE
-xms_0  ml_0  vref go sclk park flag_0  done_0  vddv vss lm_mlsense
-xms_1  ml_1  vref go sclk park flag_1  done_1  vddv vss lm_mlsense
-xms_2  ml_2  vref go sclk park flag_2  done_2  vddv vss lm_mlsense
-xms_3  ml_3  vref go sclk park flag_3  done_3  vddv vss lm_mlsense
-xms_4  ml_4  vref go sclk park flag_4  done_4  vddv vss lm_mlsense
-xms_5  ml_5  vref go sclk park flag_5  done_5  vddv vss lm_mlsense
-xms_6  ml_6  vref go sclk park flag_6  done_6  vddv vss lm_mlsense
-xms_7  ml_7  vref go sclk park flag_7  done_7  vddv vss lm_mlsense
-xms_8  ml_8  vref go sclk park flag_8  done_8  vddv vss lm_mlsense
-xms_9  ml_9  vref go sclk park flag_9  done_9  vddv vss lm_mlsense
-xms_10 ml_10 vref go sclk park flag_10 done_10 vddv vss lm_mlsense
-xms_11 ml_11 vref go sclk park flag_11 done_11 vddv vss lm_mlsense
-xms_12 ml_12 vref go sclk park flag_12 done_12 vddv vss lm_mlsense
-xms_13 ml_13 vref go sclk park flag_13 done_13 vddv vss lm_mlsense
-xms_14 ml_14 vref go sclk park flag_14 done_14 vddv vss lm_mlsense
-xms_15 ml_15 vref go sclk park flag_15 done_15 vddv vss lm_mlsense
+* each flag drives its match pin directly; park holds the flags low while the rail is off
+xms_0  ml_0  vref go sclk park match_0  done_0  vddv vss lm_mlsense
+xms_1  ml_1  vref go sclk park match_1  done_1  vddv vss lm_mlsense
+xms_2  ml_2  vref go sclk park match_2  done_2  vddv vss lm_mlsense
+xms_3  ml_3  vref go sclk park match_3  done_3  vddv vss lm_mlsense
+xms_4  ml_4  vref go sclk park match_4  done_4  vddv vss lm_mlsense
+xms_5  ml_5  vref go sclk park match_5  done_5  vddv vss lm_mlsense
+xms_6  ml_6  vref go sclk park match_6  done_6  vddv vss lm_mlsense
+xms_7  ml_7  vref go sclk park match_7  done_7  vddv vss lm_mlsense
+xms_8  ml_8  vref go sclk park match_8  done_8  vddv vss lm_mlsense
+xms_9  ml_9  vref go sclk park match_9  done_9  vddv vss lm_mlsense
+xms_10 ml_10 vref go sclk park match_10 done_10 vddv vss lm_mlsense
+xms_11 ml_11 vref go sclk park match_11 done_11 vddv vss lm_mlsense
+xms_12 ml_12 vref go sclk park match_12 done_12 vddv vss lm_mlsense
+xms_13 ml_13 vref go sclk park match_13 done_13 vddv vss lm_mlsense
+xms_14 ml_14 vref go sclk park match_14 done_14 vddv vss lm_mlsense
+xms_15 ml_15 vref go sclk park match_15 done_15 vddv vss lm_mlsense
 * replica latch: always decides miss, and its done bit joins the completion
 xms_16 rml   vref go sclk park rflag   done_16 vddv vss lm_mlsense
 
 * SENSE CLOCK
-xsc rml sclk vddv vss lm_senseclk
+xsc rml park sclk vddv vss lm_senseclk
 
 * WRITE PATH
-xwl_0  wl_en_0  wl_0  vdd vss lm_wldrv
-xwl_1  wl_en_1  wl_1  vdd vss lm_wldrv
-xwl_2  wl_en_2  wl_2  vdd vss lm_wldrv
-xwl_3  wl_en_3  wl_3  vdd vss lm_wldrv
-xwl_4  wl_en_4  wl_4  vdd vss lm_wldrv
-xwl_5  wl_en_5  wl_5  vdd vss lm_wldrv
-xwl_6  wl_en_6  wl_6  vdd vss lm_wldrv
-xwl_7  wl_en_7  wl_7  vdd vss lm_wldrv
-xwl_8  wl_en_8  wl_8  vdd vss lm_wldrv
-xwl_9  wl_en_9  wl_9  vdd vss lm_wldrv
-xwl_10 wl_en_10 wl_10 vdd vss lm_wldrv
-xwl_11 wl_en_11 wl_11 vdd vss lm_wldrv
-xwl_12 wl_en_12 wl_12 vdd vss lm_wldrv
-xwl_13 wl_en_13 wl_13 vdd vss lm_wldrv
-xwl_14 wl_en_14 wl_14 vdd vss lm_wldrv
-xwl_15 wl_en_15 wl_15 vdd vss lm_wldrv
+xwl_0  wl_en_n_0  wl_0  vdd vss lm_wldrv
+xwl_1  wl_en_n_1  wl_1  vdd vss lm_wldrv
+xwl_2  wl_en_n_2  wl_2  vdd vss lm_wldrv
+xwl_3  wl_en_n_3  wl_3  vdd vss lm_wldrv
+xwl_4  wl_en_n_4  wl_4  vdd vss lm_wldrv
+xwl_5  wl_en_n_5  wl_5  vdd vss lm_wldrv
+xwl_6  wl_en_n_6  wl_6  vdd vss lm_wldrv
+xwl_7  wl_en_n_7  wl_7  vdd vss lm_wldrv
+xwl_8  wl_en_n_8  wl_8  vdd vss lm_wldrv
+xwl_9  wl_en_n_9  wl_9  vdd vss lm_wldrv
+xwl_10 wl_en_n_10 wl_10 vdd vss lm_wldrv
+xwl_11 wl_en_n_11 wl_11 vdd vss lm_wldrv
+xwl_12 wl_en_n_12 wl_12 vdd vss lm_wldrv
+xwl_13 wl_en_n_13 wl_13 vdd vss lm_wldrv
+xwl_14 wl_en_n_14 wl_14 vdd vss lm_wldrv
+xwl_15 wl_en_n_15 wl_15 vdd vss lm_wldrv
 xwd_0  wen wdata_0  wcare_0  blx_0  blxb_0  bly_0  blyb_0  vdd vss lm_wdrv
 xwd_1  wen wdata_1  wcare_1  blx_1  blxb_1  bly_1  blyb_1  vdd vss lm_wdrv
 xwd_2  wen wdata_2  wcare_2  blx_2  blxb_2  bly_2  blyb_2  vdd vss lm_wdrv
@@ -142,22 +144,22 @@ cw_k12 key_12  vss 10f
 cw_k13 key_13  vss 10f
 cw_k14 key_14  vss 10f
 cw_k15 key_15  vss 10f
-cw_f0  flag_0  vss 10f
-cw_f1  flag_1  vss 10f
-cw_f2  flag_2  vss 10f
-cw_f3  flag_3  vss 10f
-cw_f4  flag_4  vss 10f
-cw_f5  flag_5  vss 10f
-cw_f6  flag_6  vss 10f
-cw_f7  flag_7  vss 10f
-cw_f8  flag_8  vss 10f
-cw_f9  flag_9  vss 10f
-cw_f10 flag_10 vss 10f
-cw_f11 flag_11 vss 10f
-cw_f12 flag_12 vss 10f
-cw_f13 flag_13 vss 10f
-cw_f14 flag_14 vss 10f
-cw_f15 flag_15 vss 10f
+cw_f0  match_0  vss 10f
+cw_f1  match_1  vss 10f
+cw_f2  match_2  vss 10f
+cw_f3  match_3  vss 10f
+cw_f4  match_4  vss 10f
+cw_f5  match_5  vss 10f
+cw_f6  match_6  vss 10f
+cw_f7  match_7  vss 10f
+cw_f8  match_8  vss 10f
+cw_f9  match_9  vss 10f
+cw_f10 match_10 vss 10f
+cw_f11 match_11 vss 10f
+cw_f12 match_12 vss 10f
+cw_f13 match_13 vss 10f
+cw_f14 match_14 vss 10f
+cw_f15 match_15 vss 10f
 cw_d0  done_0  vss 10f
 cw_d1  done_1  vss 10f
 cw_d2  done_2  vss 10f
@@ -175,20 +177,20 @@ cw_d13 done_13 vss 10f
 cw_d14 done_14 vss 10f
 cw_d15 done_15 vss 10f
 cw_d16 done_16 vss 10f
-cw_w0  wl_en_0  vss 6f
-cw_w1  wl_en_1  vss 6f
-cw_w2  wl_en_2  vss 6f
-cw_w3  wl_en_3  vss 6f
-cw_w4  wl_en_4  vss 6f
-cw_w5  wl_en_5  vss 6f
-cw_w6  wl_en_6  vss 6f
-cw_w7  wl_en_7  vss 6f
-cw_w8  wl_en_8  vss 6f
-cw_w9  wl_en_9  vss 6f
-cw_w10 wl_en_10 vss 6f
-cw_w11 wl_en_11 vss 6f
-cw_w12 wl_en_12 vss 6f
-cw_w13 wl_en_13 vss 6f
-cw_w14 wl_en_14 vss 6f
-cw_w15 wl_en_15 vss 6f
+cw_w0  wl_en_n_0  vss 6f
+cw_w1  wl_en_n_1  vss 6f
+cw_w2  wl_en_n_2  vss 6f
+cw_w3  wl_en_n_3  vss 6f
+cw_w4  wl_en_n_4  vss 6f
+cw_w5  wl_en_n_5  vss 6f
+cw_w6  wl_en_n_6  vss 6f
+cw_w7  wl_en_n_7  vss 6f
+cw_w8  wl_en_n_8  vss 6f
+cw_w9  wl_en_n_9  vss 6f
+cw_w10 wl_en_n_10 vss 6f
+cw_w11 wl_en_n_11 vss 6f
+cw_w12 wl_en_n_12 vss 6f
+cw_w13 wl_en_n_13 vss 6f
+cw_w14 wl_en_n_14 vss 6f
+cw_w15 wl_en_n_15 vss 6f
 .ends latchmatch

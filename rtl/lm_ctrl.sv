@@ -9,15 +9,13 @@ module lm_ctrl (
   input  logic [3:0]  waddr,
   input  logic        wake_ok,
   input  logic [16:0] done,
-  input  logic [15:0] flag,
   output logic        ready,
   output logic        valid,
-  output logic [15:0] match,
   output logic        hdr_on,
   output logic        park,
   output logic        go,
   output logic        wen,
-  output logic [15:0] wl_en
+  output logic [15:0] wl_en_n
 );
 
   // Thermometer code. hold, park_state and hdr_off feed asynchronous gates and
@@ -36,10 +34,10 @@ module lm_ctrl (
   logic         awake, hold, park_state, hdr_off, asleep;
 
   logic blocked, unblocked, blocked_reset_n, clk_gated, clk_gated_n, clk_fsm, fsm_enable;
-  logic sleep_meta, sleep_sync, wake_meta, wake_sync, go_meta, go_sync;
-  logic wake_ok_stage, wake_okd, isolate, isolate_n, accept, accept_late;
-  logic go_clk, go_q, go_n, go_reset_n;
-  logic all_done, result_valid, valid_reset_n;
+  logic sleep_meta, sleep_sync, wake_meta, wake_sync;
+  logic wake_ok_stage, wake_okd, isolate, accept, accept_late;
+  logic go_reset_n;
+  logic all_done;
   logic [15:0] row_select;
 
   assign {asleep, hdr_off, park_state, hold, awake} = state;
@@ -66,11 +64,9 @@ module lm_ctrl (
     if (!rst_n) begin
       {sleep_sync, sleep_meta} <= '0;
       {wake_sync, wake_meta}   <= '0;
-      {go_sync, go_meta}       <= '0;
     end else begin
       {sleep_sync, sleep_meta} <= {sleep_meta, sleep};
       {wake_sync, wake_meta}   <= {wake_meta, wake_ok};
-      {go_sync, go_meta}       <= {go_meta, go_q};
     end
   end
 
@@ -81,8 +77,10 @@ module lm_ctrl (
       WAKE:    if (sleep_sync) state_next = DRAIN;
                else if (wake_sync) state_next = AWAKE;
       AWAKE:   if (sleep_sync) state_next = DRAIN;
+      // Two cycles in DRAIN outlast any search, which ends within 4 ns once
+      // accept has fallen with hold.
       DRAIN:   if (!sleep_sync) state_next = WAKE;
-               else if (drain_count == 2'd2 && !go_sync) state_next = PARK;
+               else if (drain_count == 2'd2) state_next = PARK;
       PARK:    if (sleep_sync) state_next = OFF;
                else state_next = WAKE;
       OFF:     if (sleep_sync) state_next = ASLEEP;
@@ -111,49 +109,70 @@ module lm_ctrl (
   // wake_okd trails wake_ok by the minimum precharge interval (0.5 ns at slow).
   // One dlygate4sd3_1 gives only 0.44 ns at slow and -40 C, hence the second cell.
   sg13g2_dlygate4sd3_1 wake_delay_first (.X(wake_ok_stage), .A(wake_ok));
-  sg13g2_dlygate4sd2_1 wake_delay_second (.X(wake_okd), .A(wake_ok_stage));
+  sg13g2_dlygate4sd1_1 wake_delay_second (.X(wake_okd), .A(wake_ok_stage));
 
   assign isolate = ~wake_okd | (park_state & sleep);
 
-  sg13g2_buf_8 park_driver (.X(park), .A(isolate));
-  sg13g2_inv_2 isolate_invert (.Y(isolate_n), .A(isolate));
+  sg13g2_buf_4 park_driver (.X(park), .A(isolate));
 
   // SEARCH LAUNCH
-  // go is set by a rising edge of search AND accept and cleared by completion,
-  // park or reset, never by search falling.
+  // go is set by search AND accept and cleared by completion, park or reset,
+  // never by search falling. It is a NAND latch rather than a flop, which took
+  // 0.3 ns from clock to output at slow. armed falls once go is set and rises
+  // again only after go has cleared with search low, so a search held high
+  // starts exactly one go. go leaves here unbuffered, and its driver sits in
+  // the gated domain, where it leaks nothing in power-down.
   // accept is built from isolate instead of wake_okd (the same function, since
   // park_state implies hold) and then delayed. On a wake it rises only after
-  // the go reset has been released, to avoid losing a pending search to the
-  // recovery time of go_flop.
+  // go_reset_n has been released, so a pending search is never set and
+  // cleared at once.
+  logic go_set_n, go_keep_n, armed, seen;
+
   sg13g2_a21oi_1 accept_gate (.Y(accept), .A1(hold), .A2(sleep), .B1(isolate));
-  sg13g2_dlygate4sd3_1 accept_delay (.X(accept_late), .A(accept));
-  sg13g2_and2_1 search_gate (.X(go_clk), .A(search), .B(accept_late));
+  sg13g2_dlygate4sd1_1 accept_delay (.X(accept_late), .A(accept));
   assign go_reset_n = rst_n & ~all_done & ~isolate;
-  sg13g2_dfrbpq_1 go_flop (.Q(go_q), .CLK(go_clk), .D(1'b1), .RESET_B(go_reset_n));
-  sg13g2_buf_8 go_driver (.X(go), .A(go_q));
+
+  sg13g2_nand4_1 search_gate (.Y(go_set_n), .A(search), .B(accept_late), .C(armed), .D(rst_n));
+  sg13g2_nand2_1 go_keep (.Y(go_keep_n), .A(go), .B(go_reset_n));
+  sg13g2_nand2_2 go_latch (.Y(go), .A(go_set_n), .B(go_keep_n));
+  sg13g2_a21oi_1 arm_gate (.Y(armed), .A1(seen), .A2(search), .B1(go));
+  sg13g2_inv_1 seen_invert (.Y(seen), .A(armed));
 
   // RESULTS
-  assign all_done      = &done;
-  assign valid_reset_n = rst_n & ~isolate;
-  sg13g2_dfrbpq_1 valid_flop (.Q(result_valid), .CLK(all_done), .D(1'b1), .RESET_B(valid_reset_n));
+  // Completion of all 17 latches, placed by hand as a three-level tree of
+  // three-input gates. The synthesised tree ended in a 1x four-input NOR and
+  // took 0.5 ns at typ.
+  logic [5:0] done_group_n;
+  logic [2:0] done_pair;
+  logic       all_done_n, hold_valid, valid_keep_n;
 
-  assign go_n = ~go_q;
-  sg13g2_and3_2 valid_driver (.X(valid), .A(go_n), .B(result_valid), .C(isolate_n));
-
-  // park clamps the flag nodes and clears their latches from the always-on side, so the
-  // pins need plain buffers, not isolation gates, and leak less in power-down.
-  for (genvar i = 0; i < 16; i++) begin : match_bit
-    sg13g2_buf_1 driver (.X(match[i]), .A(flag[i]));
+  for (genvar i = 0; i < 5; i++) begin : done_group
+    sg13g2_nand3_1 gate (.Y(done_group_n[i]), .A(done[3*i]), .B(done[3*i+1]), .C(done[3*i+2]));
   end
+  sg13g2_nand2_1 done_group_last (.Y(done_group_n[5]), .A(done[15]), .B(done[16]));
+  for (genvar i = 0; i < 3; i++) begin : done_pair_gate
+    sg13g2_nor2_1 gate (.Y(done_pair[i]), .A(done_group_n[2*i]), .B(done_group_n[2*i+1]));
+  end
+  sg13g2_nand3_1 done_gate (.Y(all_done_n), .A(done_pair[0]), .B(done_pair[1]), .C(done_pair[2]));
+  assign all_done = ~all_done_n;
+
+  // valid is set by completion and held by a NAND loop until the next go,
+  // isolation or reset, and drives its pin straight from the loop. Isolation
+  // needs no gate of its own, because park holds every done low and hold_valid
+  // low. A flop here, or a wait for go to clear, cost 0.3 ns.
+  assign hold_valid = ~(go | isolate | ~rst_n);
+  sg13g2_nand2_1 valid_keep (.Y(valid_keep_n), .A(valid), .B(hold_valid));
+  sg13g2_nand2_2 valid_set (.Y(valid), .A(all_done_n), .B(valid_keep_n));
 
   // WRITES
   // row_select settles while clk is high. Only clk_gated_n moves while clk is
-  // low, which keeps wl_en free of glitches.
+  // low, which keeps wl_en_n free of glitches. The gates are NANDs, which leak
+  // a quarter of an AND2 with the row deselected in power-down.
   sg13g2_and2_2 write_driver (.X(wen), .A(we), .B(awake));
   assign row_select = (we && awake) ? 16'(1) << waddr : '0;
 
   for (genvar i = 0; i < 16; i++) begin : row
-    sg13g2_and2_1 wordline_gate (.X(wl_en[i]), .A(row_select[i]), .B(clk_gated_n));
+    sg13g2_nand2_1 wordline_gate (.Y(wl_en_n[i]), .A(row_select[i]), .B(clk_gated_n));
   end
 
 endmodule

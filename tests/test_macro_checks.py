@@ -1,5 +1,3 @@
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +14,7 @@ from lm import macro_checks, patterns, waves  # noqa: E402
 from lm.macro_checks import NS  # noqa: E402
 from lm.measure import MeasureError  # noqa: E402
 from lm.patterns import MACRO, ROWS  # noqa: E402
+from synthetic import Trace, run_post, storage, time_grid, write_run  # noqa: E402
 
 VDD = 1.2
 VDDV = 1.18
@@ -34,27 +33,6 @@ def ns(values):
 
 
 # SYNTHETIC BENCH
-class Trace:
-    """Piecewise-linear waveform, built in time order in ns."""
-
-    def __init__(self, level):
-        self.points = [(0.0, level)]
-
-    @property
-    def level(self):
-        return self.points[-1][1]
-
-    def to(self, at, level):
-        if at <= self.points[-1][0]:
-            raise ValueError(f"point at {at} ns is not after {self.points[-1][0]} ns")
-        self.points.append((at, level))
-
-    def step(self, at, level, width=0.1):
-        if level != self.level:
-            self.to(at - width / 2, self.level)
-            self.to(at + width / 2, level)
-
-
 def default_settings():
     return {
         "valid_ns": [2.0, 2.3, 2.1, 2.2, 2.05, 2.15, 2.25, 2.1],
@@ -141,30 +119,17 @@ def build(sequence=MACRO, **changes):
             ml.to(sense + 1.3, VDDV)
 
     # time grid
-    rng = np.random.default_rng(7)
     traces = [search, valid, sclk, vref, rsl, det, current] + flags + mls
-    grid = np.concatenate([np.linspace(0, sequence.stop_ns, 1501), rng.uniform(0, sequence.stop_ns, 1500)]
-                          + [np.array([point[0] for point in trace.points]) for trace in traces])
-    grid = np.unique(np.round(grid, 4))
-    grid = grid[grid <= sequence.stop_ns]
+    grid = time_grid(traces, sequence.stop_ns, 1501, 1500, seed=7)
 
-    def sample(trace):
-        points = np.array(trace.points)
-        return np.interp(grid, points[:, 0], points[:, 1])
-
-    column = {"v(search)": sample(search), "v(valid)": sample(valid), "v(xdut.sclk)": sample(sclk),
-              "v(vref)": sample(vref), "v(xdut.rsl)": sample(rsl), "v(xdut.xsc.det)": sample(det),
-              "i(vsense)": sample(current), "v(vdd)": np.full(grid.shape, PIN), "v(xdut.vddv)": np.full(grid.shape, VDDV)}
+    column = {"v(search)": search.sample(grid), "v(valid)": valid.sample(grid), "v(xdut.sclk)": sclk.sample(grid),
+              "v(vref)": vref.sample(grid), "v(xdut.rsl)": rsl.sample(grid), "v(xdut.xsc.det)": det.sample(grid),
+              "i(vsense)": current.sample(grid), "v(vdd)": np.full(grid.shape, PIN),
+              "v(xdut.vddv)": np.full(grid.shape, VDDV)}
     for row in range(ROWS):
-        column[f"v(match_{row})"] = sample(flags[row])
-        column[f"v(xdut.ml_{row})"] = sample(mls[row])
+        column[f"v(match_{row})"] = flags[row].sample(grid)
+        column[f"v(xdut.ml_{row})"] = mls[row].sample(grid)
     return grid * NS, column
-
-
-def storage(entries, low=0.01, high=1.19):
-    return {f"st_{row}_{bit}_{node}": (high if state else low)
-            for row, entry in enumerate(entries) for bit in range(patterns.BITS)
-            for node, state in zip("xy", patterns.cell_state(entry, bit))}
 
 
 def flag_errors(**changes):
@@ -493,28 +458,8 @@ DECK_ORDER = (["v(clk)", "v(search)", "v(valid)", "v(ready)", "v(key_0)", "v(vdd
                  "v(xdut.park)", "v(xdut.wake_ok)"])
 
 
-def write_run(folder, time, column, values, branch="i(vsense)", seconds=300.0):
-    names = ["time"] + [branch if name == "i(vsense)" else name for name in DECK_ORDER]
-    table = np.column_stack([time] + [column.get(name, np.zeros_like(time)) for name in DECK_ORDER])
-    lines = [" " + " ".join(f"{name:<14s}" for name in names)]
-    lines += [" " + "  ".join(f"{value:.7e}" for value in row) + " " for row in table]
-    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
-    (folder / "storage.txt").write_text("".join(f"{name} = {value:.7e}\n" for name, value in values.items()))
-    (folder / "run.log").write_text(f"No. of Data Rows : {len(time)}\nTransient analysis time = {seconds}\n")
-
-
 def post(folder, **environment):
-    settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "25"}
-    settings.update(environment)
-    env = {key: value for key, value in (os.environ | settings).items() if value is not None}
-    done = subprocess.run([sys.executable, "benches/post_macro.py"], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        found = re.fullmatch(r"([a-z_]+) = (-?[0-9.]+(?:e[-+][0-9]+)?)", line)
-        assert found, f"unparsed output line {line!r}"
-        figures[found.group(1)] = float(found.group(2))
-    return done.returncode, figures, done.stderr
+    return run_post("benches/post_macro.py", folder, VDD, **environment)
 
 
 FIGURES = {"errors", "flags_checked", "t_search_ns", "flag_lead_ns", "ml_margin_mv", "ml_match_min_v",
@@ -525,7 +470,7 @@ FIGURES = {"errors", "flags_checked", "t_search_ns", "flag_lead_ns", "ml_margin_
 def clean_run(tmp_path_factory, clean):
     folder = tmp_path_factory.mktemp("post_clean")
     time, column, _ = clean
-    write_run(folder, time, column, storage(MACRO.entries_at(MACRO.stop_ns)), branch="vsense#branch")
+    write_run(folder, DECK_ORDER, time, column, storage(MACRO.entries_at(MACRO.stop_ns)), branch="vsense#branch")
     return folder
 
 
@@ -552,7 +497,7 @@ def test_post_counts_planted_faults(tmp_path):
     time, column = build(flag_v={(4, 5): wrong}, lead_ns={(3, 9): -0.2})
     values = storage(MACRO.entries_at(MACRO.stop_ns))
     values["st_14_5_y"] = 1.19 if values["st_14_5_y"] < 0.6 else 0.01
-    write_run(tmp_path, time, column, values)
+    write_run(tmp_path, DECK_ORDER, time, column, values)
     code, figures, stderr = post(tmp_path)
     assert code == 0, stderr
     assert figures["errors"] == 1 + 2 + 1
@@ -561,7 +506,7 @@ def test_post_counts_planted_faults(tmp_path):
 
 def test_post_fails_on_a_missing_valid_edge_but_prints_errors(tmp_path):
     time, column = build(no_valid={5})
-    write_run(tmp_path, time, column, storage(MACRO.entries_at(MACRO.stop_ns)))
+    write_run(tmp_path, DECK_ORDER, time, column, storage(MACRO.entries_at(MACRO.stop_ns)))
     code, figures, stderr = post(tmp_path)
     assert code != 0
     assert "valid never rises in search 5" in stderr
