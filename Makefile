@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup build macro-typ test pytest signoff generated regen-check clean
+.PHONY: all setup build macro-typ sweep-ctrl-power test pytest signoff generated regen-check clean
 
 all: build
 
@@ -39,6 +39,12 @@ regen-check: setup
 # RUNS
 macro-typ: build
 	$(SIGNOFF) sim signoff/latchmatch.toml macro --corner typ -j 1
+
+# SWEEPS
+# search at each entry step, sleep against clk, short sleep pulses; CORNER=slow_cold and so on
+CORNER ?= typ
+sweep-ctrl-power: build
+	$(PYTHON) tools/sweep_ctrl_power.py $(CORNER) -j $(JOBS)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -3,12 +3,13 @@ Controller power sequencing: search during entry, runt clock at the unblock, sho
 .param vdd=1.2
 
 * PIN TIMES
-* in ns. sleep is high from t_sleep to t_wake. A 4 ns search follows reset at 27 ns, a
-* second one starts at t_entry, and a last one starts at t_held and stays high to the end.
+* in ns. sleep is high from t_sleep to t_wake. A 4 ns search follows reset at 27 ns and a
+* second one starts at t_entry. The last one starts at t_held and stays high to the end, so
+* it is pending through the whole wake.
 .param t_sleep=21
 .param t_wake=111
 .param t_entry=44.8
-.param t_held={t_wake+1}
+.param t_held={t_wake+0.2}
 .csparam t_stop={(t_wake+42)*1e-9}
 
 * SUPPLIES

@@ -15,7 +15,7 @@ xcr vrl vss cap_cmim w=4.5u l=4.5u
 
 * STRONGARM LATCH
 * tail switch [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
-xt   tail sclk vss  vss  sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.68p ad=0.38p ps=4.68u pd=2.76u
+xt   tail sclk vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input pair 0.6 um2 each, about 5 mV of threshold sigma per device
 xi1  p1   ml   tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi2  p2   vrl  tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,8 +2,8 @@
 .subckt lm_vrefcap vref vss
 
 * MIM, four 26 um squares, 4.06 pF at 1.5 fF/um2
-* 17 latches kick about 60 fC into vref at fast_hot; with two squares the macro bench saw a
-* 29 mV dip there, against the 20 mV that the kick may take of the margin
+* with two squares and 2 um latch tails the macro bench saw a 29 mV dip at fast_hot, against
+* the 20 mV that the kick may take of the margin
 xc1 vref vss cap_cmim w=26u l=26u
 xc2 vref vss cap_cmim w=26u l=26u
 xc3 vref vss cap_cmim w=26u l=26u

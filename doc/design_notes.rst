@@ -102,16 +102,32 @@ We made three recorded attempts on the search time. Each was checked with a
    0.55 ns at slow_cold because each 1x stage sees a slow input edge.
 3. go is a NAND latch instead of a flop (the flop took 0.3 ns from clock to
    output at slow), the go driver moves to the gated rail as a 16x buffer, the
-   latch tail doubles to 2 um, the done NOR is wider, the match buffers are
-   removed and valid drives its pin straight from its NAND loop.
-   slow_cold 2.92 ns, slow_hot 2.81 ns, typ 1.73 ns.
+   done NOR is wider, the match buffers are removed and valid drives its pin
+   straight from its NAND loop. With a 2 um latch tail this gave slow_cold
+   2.92 ns, slow_hot 2.81 ns and typ 1.73 ns. The tail went back to 1 um
+   (see the next note), which costs a few tens of ps.
 
 A NAND on the latch nodes in place of the done NOR was tried during the third
 attempt and was 0.1 ns slower, because its PMOS turns on only once the
 falling latch node is a threshold below vddv.
 
-The flags now reach their pins 0.21 ns (typ) to 0.36 ns (slow_cold) before
-valid in the same decks, close to the 0.2 ns that the review asks for.
+With the 1 um tail the macro bench gives 2.92 ns at slow_cold, 2.83 ns at
+slow_hot and 1.73 ns at typ (``signoff sim``, macro bench). The flags reach
+their pins ahead of valid by 0.15 ns at fast_hot and 0.19 ns at typ, short of
+the 0.2 ns that the review asks for. Another stage on valid would close that
+but would cost about 0.1 ns at slow_cold, where 0.08 ns is left, so the lead is
+listed as open.
+
+Timestep failure at typ
+-----------------------
+
+With the 2 um latch tail the macro bench at typ stopped at 131.09 ns with
+"timestep too small" in the sense of the search at 130 ns, while the other
+four corners ran through. A second-order Gear limit failed at the same point.
+reltol = 1e-4 passed at twice the CPU time, and a 1 nS shunt on every node
+passed but adds about 2 uA of false supply current, which the sleep current
+cannot afford. The same deck with a 1 um tail passed, so the tail went back
+to 1 um. The doubled lm_vrefcap stays.
 
 Power-down current
 ------------------
@@ -138,8 +154,10 @@ We cut it by removing parts rather than resizing them:
   device above it is on while idle (0.2 uA).
 - The cell pull-ups are at L = 1.0 um (0.13 uA).
 
-The same fast_hot wake deck then gave 3.02 uA. The rest is set by the
-array (about 1.2 uA of off NMOS and access-device current, which no size of
+The same fast_hot wake deck then gave 3.02 uA, and after the valid output
+gate and the isolation inverter were also removed the wake bench gives 2.96 uA
+(``signoff sim``, wake bench, fast_hot), 1.4 % under the limit. The rest is set
+by the array (about 1.2 uA of off NMOS and access-device current, which no size of
 these devices reduces) and the controller's flops.
 
 Latches firing during the wake ramp
@@ -176,3 +194,21 @@ rows 7 and 9 sat 95 mV above its local reference at the sense instant and
 read as a match (standalone deck of the macro sequence up to 96 ns). The
 matchline had dropped 141 mV from vddv by then. The array carries 0.004 fF/um
 for the shielded layout.
+
+Park pulse on a sleep fall during entry
+---------------------------------------
+
+The short-pulse sweep of the controller power bench (``make
+sweep-ctrl-power``, typ) found one failing point: sleep held high for 70 ns
+and falling just as the controller entered OFF. isolation was then released
+at once on the sleep fall, because wake_ok was still high, and set again
+0.6 ns later when the cleared wake_ok reached wake_okd, so park fell, rose
+and fell. A search pending in that window could have started on a rail that
+was being clamped, and been cut by the second park.
+
+We tried releasing isolation without clk only from ASLEEP, so that a sleep
+fall in PARK or OFF would wait for the state machine to return to WAKE. The
+same sweep then failed at eight points instead of one: with sleep falling in
+DRAIN, the state machine still moved on to PARK behind the synchroniser, so
+park rose after sleep had fallen, and at one point go rose while park was
+high. That change was taken back. The failing point stays open and is listed.

@@ -37,8 +37,8 @@ Findings
      - lm_vrefcap puts 4.06 pF of MIM capacitance on vref inside the macro.
        Each latch also takes vref through its own RC, so its kick stays local.
      - macro bench prints vref_dip_mv over every search, including the search
-       with 16 one-bit-miss rows. Recorded at typ only so far; slow_hot and
-       fast_hot come from the CI run at every corner.
+       with 16 one-bit-miss rows, at every corner. With 2 pF and a 2 um latch
+       tail the dip reached 29 mV at fast_hot, so lm_vrefcap was doubled.
    * - DR3
      - valid taken from the replica latch has no edge after the second search
        and leads the flags.
@@ -47,8 +47,10 @@ Findings
        its own feedback until the next go, and passes as many stages as a
        flag and four more.
      - macro bench: every flag flips between the searches at 80 and 90 ns,
-       exactly one valid rise per search is required, and flag_lead_ns prints
-       the margin of the last flag before valid (at least 0.2 ns).
+       exactly one valid rise per search is required, every flag must be at a
+       clean level when valid rises, and flag_lead_ns prints the margin of the
+       last flag before valid. The margin is 0.29 ns at slow_hot but 0.15 ns
+       at fast_hot, short of the 0.2 ns asked for, and is listed.
    * - DR4
      - A full match between two rows that miss on every bit loses about
        175 mV to neighbour coupling.
@@ -65,8 +67,10 @@ Findings
      - serious
      - Power state follows the level of sleep. The header and the clock are
        never switched off while sleep is low.
-     - wake bench starts from reset with sleep low. The sleep pulse sweep of
-       5 to 60 ns at two clk phases runs on the controller power bench.
+     - wake bench starts from reset with sleep low. The short-pulse sweep of
+       the controller power bench (``make sweep-ctrl-power``, typ, 32 points
+       at two clk phases) ends awake at every point, and fails at one point
+       on the park pulse listed under R3.
    * - DR6
      - A running clk in power-down costs 3.6 to 7 uA at fast_hot.
      - serious
@@ -80,8 +84,10 @@ Findings
      - serious
      - go is set by the edge of search with the wake release and cleared only
        by completion. The key latch closes on go.
-     - wake bench: the pending search falls after go is set and before valid.
-       The 0 to 3 ns sweep is not run yet and is listed.
+     - wake bench: the pending search falls 6.5 ns after sleep, which is
+       after go and before valid at slow_cold and slow_hot, and its flags are
+       checked at every corner. The 0 to 3 ns sweep is not built yet and is
+       listed.
    * - DR8
      - Writes on the first clk edges after sleep falls are dropped silently.
      - serious
@@ -125,14 +131,19 @@ Findings
      - Searches are refused once the state leaves AWAKE with sleep high, a
        running search finishes before DRAIN moves on, and isolation clears go
        and valid while parked.
-     - controller power bench with a search at each entry step.
+     - controller power bench with a search at each entry step
+       (``make sweep-ctrl-power``, typ, 33 points, no error).
    * - R3
      - After a short header-off time wake_ok is still high, so a search is
        released on a half-collapsed rail.
      - serious
      - lm_wakedet clears its output and its Schmitt state whenever hdr_on is
        low, so vddv must pass the upper threshold again.
-     - wake detector block run with a short header-off pulse.
+     - The wake detector block run (wakedet bench) with two short header-off
+       pulses clears and re-arms correctly at typ, slow_cold, slow_hot and
+       fast_hot. The controller still releases isolation for about 0.6 ns when
+       sleep falls as it enters OFF, before the cleared wake_ok reaches it
+       (short-pulse sweep, one of 32 points at typ). Open and listed.
    * - R4
      - The asynchronous unblock of clk sends a runt or late edge to the state
        flops.
@@ -140,7 +151,9 @@ Findings
      - Only the synchronisers sit on the pin gate. The state flops are clocked
        through a latch-based clock gate whose enable stays low in ASLEEP until
        the synchronised sleep has fallen.
-     - controller power bench with the phase of sleep stepped against clk.
+     - controller power bench with the phase of sleep stepped against clk
+       about both clk edges (``make sweep-ctrl-power``, typ, 26 points, no
+       error).
    * - R5
      - The port table says searches are accepted only while ready is high,
        which forbids the early first search that the wake time relies on.

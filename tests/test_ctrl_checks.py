@@ -24,8 +24,8 @@ FILES = ("waves.txt", "run.log")
 
 
 # SYNTHETIC BENCH
-# The default case as the transistor run shows it: a search before and one during entry, PARK
-# at 75 ns, OFF at 85, ASLEEP at 95, the clock blocked at 100 ns and a held search after wake.
+# The default case as the transistor run shows it, with a search before entry and one during
+# it, PARK at 75 ns, OFF at 85, ASLEEP at 95, the clock blocked at 100 ns and a held search.
 def default_settings():
     return {
         "go": [(27.4, 30.0), (45.2, 47.8), (114.7, 117.3)],
@@ -42,7 +42,7 @@ def default_settings():
         "sleep_sync": [(35.4, 125.4)],
         "wake_sync": [(15.4, 105.4), (125.4, None)],
         "count": {"0": [(55.6, 65.6)], "1": [(65.6, 75.6)]},
-        "extra": {},               # vector: list of (ns, V) corners laid over the clean wave
+        "extra": {},               # (ns, V) corners laid over a clean vector, by name
     }
 
 

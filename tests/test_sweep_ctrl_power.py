@@ -43,15 +43,24 @@ def test_unblock_points_step_around_both_clk_edges():
     assert wakes[13:] == pytest.approx([89.7 + 0.05 * step for step in range(13)])
 
 
-def test_pulse_points_cover_5_to_60_ns_at_two_phases():
+def test_pulse_points_cover_5_to_80_ns_at_two_phases():
     found = {(point[4]["t_sleep"], point[3]) for point in by_case("c")}
-    assert found == {(t_sleep, float(width)) for t_sleep in (44.8, 46.0) for width in range(5, 61, 5)}
+    coarse = {(t_sleep, float(width)) for t_sleep in (44.8, 46.0) for width in range(5, 81, 5)}
+    fine = {(46.0, round(68.6 + 0.2 * step, 1)) for step in range(13)}
+    assert found == coarse | fine
+    assert len(by_case("c")) == len(found)
+
+
+def test_fine_pulses_end_around_the_off_edge():
+    wakes = sorted(point[4]["t_wake"] for point in by_case("c")
+                   if point[4]["t_sleep"] == 46.0 and 114.0 < point[4]["t_wake"] < 118.0)
+    assert wakes == pytest.approx([114.6 + 0.2 * step for step in range(13)])
 
 
 @pytest.mark.parametrize("point", sweep.points(), ids=lambda point: point[0])
 def test_every_point_keeps_the_search_pin_in_order(point):
     settings = sweep.deck_parameters() | point[4]
-    held = settings["t_wake"] + 1.0
+    held = settings["t_wake"] + 0.2
     assert 31.05 < settings["t_entry"] - 0.05 and settings["t_entry"] + 4.05 < held - 0.05
     assert 0.05 < settings["t_sleep"] < settings["t_wake"] - 0.1
 
@@ -168,7 +177,7 @@ def test_sweep_exits_non_zero_when_a_point_cannot_run(tmp_path, simulator):
     assert sweep.main(["typ", "--cases", "c", "--out", str(tmp_path)]) == 1
     with open(tmp_path / "ctrl_power_typ.csv") as stream:
         rows = list(csv.DictReader(stream))
-    assert len(rows) == 24 and all(row["status"].startswith("ngspice failed") for row in rows)
+    assert len(rows) == len(by_case("c")) and all(row["status"].startswith("ngspice failed") for row in rows)
 
 
 def test_sweep_of_chosen_points(tmp_path, simulator):

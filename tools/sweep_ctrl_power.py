@@ -56,9 +56,14 @@ UNBLOCK_EDGES_NS = {"rise": 85.0, "fall": 90.0}
 PHASES_PS = list(range(-300, 301, 50))
 
 # (c) sleep rises 0.2 ns before and 1 ns after the clk edge at 45 ns, after two ordinary searches.
+# Pulses up to 60 ns end before OFF, so the list runs on to 80 ns to end one in OFF, in ASLEEP
+# and past the clock block as well. With sleep rising at 46 ns, OFF starts on the edge at 115 ns,
+# and a finer grid ends the pulse around it, where hdr_on can fall for a few hundred picoseconds.
 PULSE_SLEEP_NS = [44.8, 46.0]
 PULSE_ENTRY_NS = 36.0
-PULSES_NS = list(range(5, 61, 5))
+PULSES_NS = list(range(5, 81, 5))
+OFF_SLEEP_NS = 46.0
+OFF_PULSES_NS = [round(68.6 + 0.2 * step, 1) for step in range(13)]
 
 
 def points():
@@ -70,10 +75,11 @@ def points():
         for phase in PHASES_PS:
             found.append((f"b_{edge}_{phase:+d}ps", "b", f"t_phase_{edge}", phase * 1e-3,
                           {"t_sleep": UNBLOCK_SLEEP_NS, "t_wake": round(at + phase * 1e-3, 3)}))
-    for t_sleep in PULSE_SLEEP_NS:
-        for pulse in PULSES_NS:
-            found.append((f"c_{t_sleep:g}_{pulse}ns", "c", "t_pulse", float(pulse),
-                          {"t_sleep": t_sleep, "t_wake": round(t_sleep + pulse, 3), "t_entry": PULSE_ENTRY_NS}))
+    pulses = [(t_sleep, float(pulse)) for t_sleep in PULSE_SLEEP_NS for pulse in PULSES_NS]
+    pulses += [(OFF_SLEEP_NS, pulse) for pulse in OFF_PULSES_NS if (OFF_SLEEP_NS, pulse) not in pulses]
+    for t_sleep, pulse in pulses:
+        found.append((f"c_{t_sleep:g}_{pulse:g}ns", "c", "t_pulse", pulse,
+                      {"t_sleep": t_sleep, "t_wake": round(t_sleep + pulse, 3), "t_entry": PULSE_ENTRY_NS}))
     return found
 
 

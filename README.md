@@ -32,11 +32,31 @@ lm_sldrv, lm_mlsense and lm_senseclk. The datasheet is in
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) and were printed
+by `signoff sim` on the bench named in the table, at the corner named, on the
+design as committed here.
 
-Every figure above comes from the schematic (no block is drawn yet) and names
-the `signoff sim` or `signoff run` bench and corner that printed it. The open
-items, each with its reason, are listed in ``signoff/pending``.
+| Row | Limit | Figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| function (errors) | 0 | 0 | typ, slow_cold, slow_hot, fast_hot, sf_cold | macro | met on the schematic |
+| flags_checked | at least 96 | 128 | every corner | macro | met on the schematic |
+| search_time | at most 3.0 ns | 2.92 ns / 2.83 ns | slow_cold / slow_hot | macro | met on the schematic |
+| search_time_typ (stretch) | at most 1.8 ns | 1.73 ns | typ | macro | met on the schematic |
+| ml_margin | at least 150 mV | 754 mV | slow_hot | macro | met on the schematic |
+| search_energy | at most 8 pJ | 4.75 pJ | typ | macro | met on the schematic |
+| latch_offset (3 sigma, 40 samples) | at most 60 mV | 32.1 mV | typ | offset | met on the schematic |
+| latch_offset_stretch | at most 30 mV | 32.1 mV | typ | offset | missed on the schematic |
+| wake_function (errors) | 0 | 0 | every corner | wake | met on the schematic |
+| wake_time | at most 10 ns | 7.57 ns / 8.08 ns | slow_cold / slow_hot | wake | met on the schematic |
+| sleep_current | at most 3 uA | 2.96 uA | fast_hot | wake | met on the schematic |
+| model_search_time | at most 10 % | none | typ | model | not built |
+| ctrl_bench, ctrl_checks, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | none | | ctrl_bench, ctrl_flow | not built |
+
+The sleep current meets its limit by 1.4 %. The flags lead valid by 0.15 ns
+at fast_hot, short of the 0.2 ns that the design review asks for. Both are
+discussed in ``doc/design_notes.rst``.
+
+The open items, each with its reason, are listed in ``signoff/pending``.
 
 Commands
 --------
