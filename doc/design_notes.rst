@@ -78,7 +78,14 @@ at about 1.5 CPU s per ns, because the clock is the only activity for most of
 it. Every whole-macro bench prints cpu_s_per_ns.
 
 With one bench run per corner, CI runs five macro and five wake runs of 10 to
-15 minutes each on eight cores, next to the short block benches.
+20 minutes each on eight cores, and the offset bench's 40 samples. The first
+CI run of this design on a fresh clone took 35 minutes, of which `signoff run`
+took 30 (29.7 minutes in the spec check), against the 30 minutes we aim at.
+The overrun comes from running the ten whole-macro runs in two waves on eight
+cores, with the 300 ns wake runs as the longest pole (up to 20 minutes each
+when all cores are busy). A controller sweep shared two cores with it during
+that run. The block benches senseclk and wakedet feed no row, so `signoff run`
+skips them, and they are run with `signoff sim`.
 
 Search time at slow
 -------------------
