@@ -3,12 +3,14 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup build macro-typ sweep-ctrl-power test pytest signoff generated regen-check clean
+.PHONY: all setup build macro-typ sweep-ctrl-power search-step test pytest signoff layout-checks generated regen-check clean
 
 all: build
 
 include syn/Makefile.inc
 include sizing/Makefile.inc
+include layout/Makefile.inc
+include benches/crossings.mk
 
 # SETUP
 setup: .venv/done
@@ -18,22 +20,25 @@ setup: .venv/done
 	touch $@
 
 # BUILD
-build: setup ctrl
+build: setup ctrl layout
 
 # GENERATED NETLISTS AND STIMULI
 generated: setup
 	$(PYTHON) tools/gen_array.py macro/lm_array.spice
 	$(PYTHON) -m lm.stimulus macro benches/macro_stim.inc
 	$(PYTHON) -m lm.stimulus wake benches/wake_stim.inc
+	$(PYTHON) -m lm.stimulus search benches/search_stim.inc
 
 regen-check: setup
 	mkdir -p build/regen
 	$(PYTHON) tools/gen_array.py build/regen/lm_array.spice
 	$(PYTHON) -m lm.stimulus macro build/regen/macro_stim.inc
 	$(PYTHON) -m lm.stimulus wake build/regen/wake_stim.inc
+	$(PYTHON) -m lm.stimulus search build/regen/search_stim.inc
 	cmp build/regen/lm_array.spice macro/lm_array.spice
 	cmp build/regen/macro_stim.inc benches/macro_stim.inc
 	cmp build/regen/wake_stim.inc benches/wake_stim.inc
+	cmp build/regen/search_stim.inc benches/search_stim.inc
 	cmp build/regen/storage_probe.inc benches/storage_probe.inc
 
 # RUNS
@@ -46,13 +51,35 @@ CORNER ?= typ
 sweep-ctrl-power: build
 	$(PYTHON) tools/sweep_ctrl_power.py $(CORNER) -j $(JOBS)
 
+# the search deck at the macro bench's 100 ps step and at its own 5 ps bound
+search-step: build
+	for step in 5 100; do \
+	  $(SIGNOFF) sim signoff/latchmatch.toml search --corner slow_cold,slow_hot --at step_ps=$$step -j 2 \
+	    --out build/search_step/$$step || exit 1; \
+	done
+
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run signoff/latchmatch.toml -j $(JOBS)
+# every configuration in signoff/; the limits file is included by latchmatch.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_CELLS = lm_mlsense lm_senseclk
 
-test: pytest regen-check signoff
+signoff: build
+	status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) --out build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
+
+# GEOMETRY AND KIT RULES OF THE DRAWN CORE
+layout-checks: layout
+	mkdir -p build/layout
+	$(PYTHON) -m lm.geometry build/layout/lm_mlsense.gds --cell lm_mlsense --matched layout/matched.toml \
+	  --rst build/layout/geometry_lm_mlsense.rst
+	$(PYTHON) -m lm.geometry build/layout/lm_senseclk.gds --cell lm_senseclk --matched layout/matched.toml \
+	  --rst build/layout/geometry_lm_senseclk.rst
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) -m lm.kit_rules build/layout/$$cell.gds --cell $$cell || exit 1; done
+
+test: pytest regen-check layout-checks signoff
 
 clean:
 	rm -rf build

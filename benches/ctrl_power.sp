@@ -13,8 +13,11 @@ Controller power sequencing: search during entry, runt clock at the unblock, sho
 .csparam t_stop={(t_wake+42)*1e-9}
 
 * SUPPLIES
+* 10 pF stands for the decoupling that the chip's grid puts on vdd. Behind 1 ohm with only
+* the controller's junctions on it, ngspice stopped some runs with 'timestep too small' at vdd.
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 1
+cdd vdd 0 10p
 vload vdd_load 0 {vdd}
 
 * PINS

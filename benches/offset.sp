@@ -41,7 +41,8 @@ vck sclk_pin 0 pwl(0 0 45n 0 45.1n {vdd})
 rck sclk_pin sclk_in 50
 xck sclk sclk_in vdd 0 sg13g2_buf_8
 cck sclk 0 100f
-xdut ml vref go sclk 0 flag done vddv 0 lm_mlsense
+xrf vref vrl 0 lm_vrefrc
+xdut ml vrl go sclk 0 flag done vddv 0 lm_mlsense
 
 .control
 set num_threads=1
@@ -53,7 +54,7 @@ repeat 12
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 20p 46n
+  tran 20p 49n
   let decided = v(done)[length(v(done)) - 1]
   let matched = v(flag)[length(v(flag)) - 1]
   if decided < 0.5 * vdd

@@ -59,23 +59,40 @@ xrr_16 rml rsl rslb 0 vdd 0 lm_rcell
 
 * LATCHES
 * the replica's own latch, and the 16 row latches that load sclk, on a held matchline
-xms_16 rml vref go sclk 0 rflag rdone vddv 0 lm_mlsense
-xms_0  mlx vref go sclk 0 f0  d0  vddv 0 lm_mlsense
-xms_1  mlx vref go sclk 0 f1  d1  vddv 0 lm_mlsense
-xms_2  mlx vref go sclk 0 f2  d2  vddv 0 lm_mlsense
-xms_3  mlx vref go sclk 0 f3  d3  vddv 0 lm_mlsense
-xms_4  mlx vref go sclk 0 f4  d4  vddv 0 lm_mlsense
-xms_5  mlx vref go sclk 0 f5  d5  vddv 0 lm_mlsense
-xms_6  mlx vref go sclk 0 f6  d6  vddv 0 lm_mlsense
-xms_7  mlx vref go sclk 0 f7  d7  vddv 0 lm_mlsense
-xms_8  mlx vref go sclk 0 f8  d8  vddv 0 lm_mlsense
-xms_9  mlx vref go sclk 0 f9  d9  vddv 0 lm_mlsense
-xms_10 mlx vref go sclk 0 f10 d10 vddv 0 lm_mlsense
-xms_11 mlx vref go sclk 0 f11 d11 vddv 0 lm_mlsense
-xms_12 mlx vref go sclk 0 f12 d12 vddv 0 lm_mlsense
-xms_13 mlx vref go sclk 0 f13 d13 vddv 0 lm_mlsense
-xms_14 mlx vref go sclk 0 f14 d14 vddv 0 lm_mlsense
-xms_15 mlx vref go sclk 0 f15 d15 vddv 0 lm_mlsense
+xms_16 rml vrl_16 go sclk 0 rflag rdone vddv 0 lm_mlsense
+xms_0  mlx vrl_0 go sclk 0 f0  d0  vddv 0 lm_mlsense
+xms_1  mlx vrl_1 go sclk 0 f1  d1  vddv 0 lm_mlsense
+xms_2  mlx vrl_2 go sclk 0 f2  d2  vddv 0 lm_mlsense
+xms_3  mlx vrl_3 go sclk 0 f3  d3  vddv 0 lm_mlsense
+xms_4  mlx vrl_4 go sclk 0 f4  d4  vddv 0 lm_mlsense
+xms_5  mlx vrl_5 go sclk 0 f5  d5  vddv 0 lm_mlsense
+xms_6  mlx vrl_6 go sclk 0 f6  d6  vddv 0 lm_mlsense
+xms_7  mlx vrl_7 go sclk 0 f7  d7  vddv 0 lm_mlsense
+xms_8  mlx vrl_8 go sclk 0 f8  d8  vddv 0 lm_mlsense
+xms_9  mlx vrl_9 go sclk 0 f9  d9  vddv 0 lm_mlsense
+xms_10 mlx vrl_10 go sclk 0 f10 d10 vddv 0 lm_mlsense
+xms_11 mlx vrl_11 go sclk 0 f11 d11 vddv 0 lm_mlsense
+xms_12 mlx vrl_12 go sclk 0 f12 d12 vddv 0 lm_mlsense
+xms_13 mlx vrl_13 go sclk 0 f13 d13 vddv 0 lm_mlsense
+xms_14 mlx vrl_14 go sclk 0 f14 d14 vddv 0 lm_mlsense
+xms_15 mlx vrl_15 go sclk 0 f15 d15 vddv 0 lm_mlsense
+xrf_16 vref vrl_16 0 lm_vrefrc
+xrf_0  vref vrl_0  0 lm_vrefrc
+xrf_1  vref vrl_1  0 lm_vrefrc
+xrf_2  vref vrl_2  0 lm_vrefrc
+xrf_3  vref vrl_3  0 lm_vrefrc
+xrf_4  vref vrl_4  0 lm_vrefrc
+xrf_5  vref vrl_5  0 lm_vrefrc
+xrf_6  vref vrl_6  0 lm_vrefrc
+xrf_7  vref vrl_7  0 lm_vrefrc
+xrf_8  vref vrl_8  0 lm_vrefrc
+xrf_9  vref vrl_9  0 lm_vrefrc
+xrf_10 vref vrl_10 0 lm_vrefrc
+xrf_11 vref vrl_11 0 lm_vrefrc
+xrf_12 vref vrl_12 0 lm_vrefrc
+xrf_13 vref vrl_13 0 lm_vrefrc
+xrf_14 vref vrl_14 0 lm_vrefrc
+xrf_15 vref vrl_15 0 lm_vrefrc
 xsc rml 0 sclk vddv 0 lm_senseclk
 cw_sclk sclk 0 10f
 

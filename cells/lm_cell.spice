@@ -25,16 +25,20 @@ xayb blyb wl yb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 
 * COMPARE STACKS
 * data device on the matchline side, so that no internal node is shared onto a precharged ml
-* 0.4 um stacks discharge a 40 fF matchline by 0.5 V in about 0.25 ns at slow
+* The data device is 0.6 um and the search-line device 1.2 um. In power-down the data
+* device's gate sits at vdd over ml and ny at vss, and its gate current grows with its area
+* (0.8 um took the sleep current past 3 uA at fast_hot), while the search-line device's gate
+* is low. The pair conducts about as a 0.8/0.8 stack and loads ml as a 0.6 one.
 * [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
-xcy  ml  y   ny  vss sg13_lv_nmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.38u pd=1.48u
-xcsl ny  sl  vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=0.38u
-xcx  ml  x   nx  vss sg13_lv_nmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.38u pd=1.48u
-xcsb nx  slb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=0.38u
+xcy  ml  y   ny  vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u
+xcsl ny  sl  vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
+xcx  ml  x   nx  vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u
+xcsb nx  slb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
 
 * WIRE LOADS
-* 0.2 fF/um over the 5.0 um by 3.0 um pitch
-cml  ml   vss 1.0f
+* 0.2 fF/um over the 5.0 um by 3.0 um pitch; the matchline takes 0.25 fF/um, since the
+* vss strip above it that cuts the neighbour coupling adds about 0.05 fF/um to ground
+cml  ml   vss 1.25f
 csl  sl   vss 0.6f
 cslb slb  vss 0.6f
 cwl  wl   vss 1.0f

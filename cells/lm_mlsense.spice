@@ -1,27 +1,28 @@
 * Matchline precharge and sense latch for one row, gated domain
-.subckt lm_mlsense ml vref go sclk park flag done vddv vss
+.subckt lm_mlsense ml vrl go sclk park flag done vddv vss
 
 * PRECHARGE
 * gate taken straight from go, whose high level is vdd, so the device is off while go is high
 * [gmid slow_hot pmos L=0.13 vgs=1.08: 100 uA/um]
 xpre ml go vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* LOCAL REFERENCE
-* The tail step kicks the floating matchline down through the input gate. A 50 kohm, 30 fF
-* copy of that impedance on the reference side makes the kick common mode; vref recovers
-* with tau near 1.5 ns between searches.
-xrr vref vrl vss rhigh w=0.5u l=17u
-xcr vrl vss cap_cmim w=4.5u l=4.5u
-
 * STRONGARM LATCH
-* tail switch [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
-xt   tail sclk vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tail switch [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um], 1.5 um for a faster decision
+xt   tail sclk vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * input pair 0.6 um2 each, about 5 mV of threshold sigma per device
 xi1  p1   ml   tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi2  p2   vrl  tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* off gates closing both ends of each of the input pair's two diffusions, with tail on both sides
+* The junction given is that of the four outer regions.
+xid  tail vss  tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0 ad=0.68p ps=0 pd=4.72u
 * cross-coupled pairs at L=0.25: at 0.13 um their length mismatch gave as much offset as the input pair
 xc1  outa outb p1   vss  sg13_lv_nmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xc2  outb outa p2   vss  sg13_lv_nmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* off gates that close the cross-coupled pair's shared diffusion, so both halves see the same
+* neighbours. Their junctions are those of xc1 and xc2 and are counted there.
+xcd1 p1   vss  vss  vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
+xcd2 p2   vss  vss  vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
+xcdo outa vss  outb vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
 xl1  outa outb vddv vddv sg13_lv_pmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xl2  outb outa vddv vddv sg13_lv_pmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * reset switches [gmid slow_hot pmos L=0.13 vgs=1.08: 100 uA/um]
@@ -33,27 +34,28 @@ xr4  p2   sclk vddv vddv sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48
 * OUTPUT BUFFERS
 * equal, state-free loads on both latch outputs; an SR latch hung directly on them shifted
 * the threshold by about 30 mV depending on the last decision
-* [inverter slow_hot FO1: 43.2 ps]
-xan  sa   outa vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xap  sa   outa vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbn  sb   outb vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbp  sb   outb vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* [inverter slow_hot FO2.4: 58.9 ps]
+xan  sa   outa vss  vss  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xap  sa   outa vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xbn  sb   outb vss  vss  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xbp  sb   outb vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * SR LATCH
 * sa rises on a match and sets q, sb rises on a miss and clears it
-* qb also carries the flag inverter [inverter slow_hot FO3.9: 75.3 ps]
-xqn1 q    sb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xqn2 q    qb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xqp1 q1   sb   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u
-xqp2 q    qb   q1   vddv sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u
-xbn1 qb   sa   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbn2 qb   q    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbp1 qb1  sa   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u
-xbp2 qb   q    qb1  vddv sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u
+* qb also carries the flag inverter [inverter slow_hot FO2.7: 62.2 ps]
+* The SR and flag stages are twice the unit size so that every flag leads valid by 0.2 ns at fast_hot.
+xqn1 q    sb   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xqn2 q    qb   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xqp1 q1   sb   vddv vddv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
+xqp2 q    qb   q1   vddv sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
+xbn1 qb   sa   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbn2 qb   q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbp1 qb1  sa   vddv vddv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
+xbp2 qb   q    qb1  vddv sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
 
 * FLAG OUTPUT
-xfn  flag qb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfp  flag qb   vddv vddv sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfn  flag qb   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfp  flag qb   vddv vddv sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DONE OUTPUT
 * decided once sa or sb is high. A NAND on outa and outb was tried and fired later, since its

@@ -21,23 +21,23 @@ xpf2 keyb gob  pf1  vddv sg13_lv_pmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.3
 
 * ENABLE GATES
 * keyt and keyb settle before go arrives, so neither line pulses on a stale bit
-* [inverter slow_hot FO3: 65.5 ps]
-xna1 sln  go   na1  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=0.38u pd=2.28u
-xna2 na1  keyt vss  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=0.38u
-xpa1 sln  go   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpa2 sln  keyt vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnb1 slbn go   nb1  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=0.38u pd=2.28u
-xnb2 nb1  keyb vss  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=0.38u
-xpb1 slbn go   vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb2 slbn keyb vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* [inverter slow_hot FO3.3: 68.8 ps]
+xna1 sln  go   na1  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
+xna2 na1  keyt vss  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
+xpa1 sln  go   vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xpa2 sln  keyt vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xnb1 slbn go   nb1  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
+xnb2 nb1  keyb vss  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
+xpb1 slbn go   vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xpb2 slbn keyb vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * LINE DRIVERS
-* each line carries 17 compare gates and 10 fF of wire, about 28 fF
-* [inverter slow_hot FO5.9: 97.4 ps]
-xns  sl  sln  vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps  sl  sln  vddv vddv sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnsb slb slbn vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsb slb slbn vddv vddv sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* each line carries 17 compare gates of 1.2 um and 10 fF of wire, about 40 fF
+* [inverter slow_hot FO7.3: 113 ps]
+xns  sl  sln  vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xps  sl  sln  vddv vddv sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnsb slb slbn vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpsb slb slbn vddv vddv sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * PARK
 * driven from the always-on side, so both lines stay low while vddv is clamped or ramping

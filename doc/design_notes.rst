@@ -25,8 +25,8 @@ lm_vrefcap. The StrongARM input pair couples its drain swing into both
 gates, but only the matchline moves, which gave a systematic offset of 30 to
 50 mV toward miss.
 
-Fix: lm_mlsense takes its reference through a local RC (a rhigh resistor of
-about 50 kohm and a 30 fF MIM capacitor to vss), so that both inputs see a
+Fix: each lm_mlsense takes its reference through a local RC (a rhigh resistor of
+about 50 kohm and a 30 fF MIM capacitor to vss, now the leaf lm_vrefrc), so that both inputs see a
 similar source impedance during the decision while vref stays the shared DC
 level. The latch devices beside the input pair also moved from 0.13 um to
 0.25 um length, because at minimum length they added mismatch comparable to
@@ -125,6 +125,133 @@ the 0.2 ns that the review asks for. Another stage on valid would close that
 but would cost about 0.1 ns at slow_cold, where 0.08 ns is left, so the lead is
 listed as open.
 
+Search time before drawing
+--------------------------
+
+The first cut met 3.0 ns at slow_cold by 80 ps on the schematic, with no room
+for the wiring of a drawn core. Two nets of the search path carried no wire
+(go_set from the go latch to the 16x go driver, and valid from its loop to the
+pin), and the matchline's capacitance to ground ignored the vss strip above
+it that cuts the neighbour coupling. We gave go_set and valid 10 fF each and
+the matchline 0.25 fF/um instead of 0.2 fF/um (lm_cell, lm_rcell). The search
+deck (``benches/search.sp``, the macro bench's first search and a 0xFFFF
+search, 5 ps step) then went from 2.874 ns to 3.016 ns at slow_cold.
+
+We then traded time along the path. The segments below are those of the
+slowest search of the search deck at slow_cold with a 5 ps step, each from one
+crossing at half rail to the next. The first column has the honest loads and
+the first cut's circuits, the second the design as committed here, both on
+the schematic.
+
+=============================== ============ ===========
+Segment                         Before (ns)  After (ns)
+=============================== ============ ===========
+search pin to go_set            0.337        0.173
+go_set to go                    0.197        0.188
+go to replica search line       0.202        0.213
+replica matchline to half rail  0.690        0.556
+half rail to detector trip      0.224        0.190
+detector to sense clock         0.207        0.199
+sense clock to valid            1.159        1.165
+total                           3.016        2.684
+=============================== ============ ===========
+
+The changes, each checked with the search deck at slow_cold and a 100 ps
+step:
+
+1. The compare stacks of lm_cell and lm_rcell went from 0.4 um to 0.8 um:
+   3.065 ns to 2.802 ns. The replica segment fell by 0.2 ns and the search
+   lines rose 20 ps later under their heavier load.
+2. search passes a NAND2 whose other input (accept_late, armed and rst_n in
+   an AND3) settles before search rises, in place of the four-high NAND4:
+   2.634 ns. The NAND4 alone took 0.16 ns more.
+3. The latch tail went from 1.0 um to 1.5 um and the output inverters, the SR
+   latch and the flag inverter were enlarged (next note): 2.624 ns. Larger
+   line drivers in lm_sldrv gained nothing, since their NAND stage then sees
+   the load, and were taken back. Compare stacks of 1.0 um gave 2.592 ns.
+4. The wider stacks raised the sleep current (see the note on power-down
+   current below), so the stacks went back to 0.6 um: 2.725 ns with a 100 ps
+   step and 2.684 ns with a 5 ps step at slow_cold, and 2.666 ns and
+   2.621 ns at slow_hot.
+
+The design review asked for at most 2.6 ns at slow_cold and slow_hot on the
+schematic before drawing. We reached 2.68 ns and 2.62 ns. The miss side still
+has a large reserve (a one-bit miss sits 0.55 V below its reference at the
+sense instant, a full match 0.21 V above it), which a replica discharged
+faster than a one-bit-miss row would turn into time. That changes the
+replica that the specification describes and was not done.
+
+Flags ahead of valid
+--------------------
+
+The first cut's flags settled only 0.15 ns ahead of valid at fast_hot. The
+flag path from the latch (output inverter, SR NOR and flag inverter into the
+pin) is three stages against six for valid, but the flag inverter was the
+smallest driver on the pin. The SR latch and the flag inverter are now twice
+the unit size and the output inverters 1.5 times. The search deck at fast_hot
+(100 ps step) gives a lead of 0.255 ns, and 0.43 ns at slow_cold. The macro
+bench's flag_lead_ns is now a row of the project's own configuration with
+0.2 ns as its bound at every corner.
+
+Time step across the valid edge
+-------------------------------
+
+The macro bench's 100 ps output step lets ngspice take 55 to 100 ps steps
+across the valid edge, so t_search_ns is interpolated over points as far
+apart as the margin. The search deck runs the macro bench's first search
+with the step bounded to 5 ps, and with 100 ps for the comparison
+(``make search-step``). On the schematic the coarse step read later by 49 ps
+(3.065 ns against 3.016 ns) on the first cut with honest loads, and by 41 ps
+(2.725 against 2.684) at slow_cold and 45 ps (2.666 against 2.621) at
+slow_hot on the present design. The flag lead moved by less than 15 ps. The
+search deck with the 5 ps step is a row of the project's own configuration
+(search_time_fine) at slow_cold and slow_hot, against the specification's
+3.0 ns. It costs about 20 CPU seconds per simulated ns, seven times the
+macro bench.
+
+Reference dip at the latch
+--------------------------
+
+vref_dip_mv watched the shared vref node, while each latch decides against
+its own local node vrl behind the lm_vrefrc filter. The macro bench now also
+prints vrl_dip_mv, the largest drop of the local node of the row whose done
+output rises last, from the search rise to 1 ns after the sense clock. The
+search deck gives 78 mV at slow_cold, 84 mV at slow_hot and 138 mV at
+fast_hot (schematic, 5 ps and 100 ps steps). This drop is the kick of the
+latch's own input device through the filter, which the matchline takes as
+well, and which the filter is there to make common. It happens during
+regeneration, after the inputs have set the decision. The part that is not
+common shows as systematic offset in the offset bench, which drives its
+reference through the same filter.
+
+Systematic offset of the latch
+------------------------------
+
+The 40 offset samples of the first cut had a mean of +5.4 mV. We first added
+an off copy of the precharge device on the reference side (xprd), which
+left the offset at +5.5 mV (offset bench, typ, no mismatch). The crossings
+runs of the header bench then showed that this dummy draws 23 to 47 uA from
+the vref pin in power-down, because its drain on vrl is forward-biased into
+its NWell on the clamped rail. It was removed.
+
+The offset follows the ratio of the two kicks, matchline against local
+reference, and so the MIM of lm_vrefrc. With the 0.6 um stacks the offset
+bench at typ gave -3.5 mV at 4.8 um, +2.0 mV at 5.1 um and +6.8 mV at
+5.4 um (about 1.9 mV for each um2), and the MIM is now 5.0 um square
+(+0.3 mV). Note that the MIM follows the capacitor corner while the
+matchline follows the transistors, which moves every sample alike by -8 mV
+at ss with bcs passives and +11 mV at ff with wcs passives (crossings below).
+
+Operating point of the preloaded array
+--------------------------------------
+
+The .ic lines that preload the array forced about 270 s of gmin stepping at
+slow_cold before each whole-macro transient. Setting x and y alone, and
+leaving xb and yb to the cells, cut it to 120 s with the same stored state
+(the storage probe checks every node at the end of each run). A run that
+started from the initial conditions without an operating point (uic) never
+woke up. .nodeset lines beside the .ic lines made it slower (340 s).
+
 Timestep failure at typ
 -----------------------
 
@@ -166,6 +293,18 @@ gate and the isolation inverter were also removed the wake bench gives 2.96 uA
 (``signoff sim``, wake bench, fast_hot), 1.4 % under the limit. The rest is set
 by the array (about 1.2 uA of off NMOS and access-device current, which no size of
 these devices reduces) and the controller's flops.
+
+The faster search path then took this margin. With 0.8 um compare stacks and
+the AND3 beside the search gate, the wake bench at fast_hot gave 3.033 uA.
+In power-down the gate of each cell's data device sits at vdd while ml and
+the stack node sit at vss, so its gate current grows with its area: 24 nA
+for the whole array at 0.4 um, 44 nA at 0.6 um and 64 nA at 0.8 um (one cell
+at fast_hot, scaled by 256). The AND3 adds 12 nA, since its output stage
+leaks with the output low. Moving the pull-up of lm_wldrv to the gated rail,
+where the pull-down still holds the wordline low in power-down, saved 23 nA
+(3.010 uA). With 0.6 um stacks the wake bench gives 2.978 uA at fast_hot
+(``signoff sim``, wake bench, on a copy of the design before the core was
+drawn), 0.7 % under the limit, and the stacks stay at 0.6 um.
 
 Latches firing during the wake ramp
 -----------------------------------
@@ -219,3 +358,117 @@ same sweep then failed at eight points instead of one: with sleep falling in
 DRAIN, the state machine still moved on to PARK behind the synchroniser, so
 park rose after sleep had fallen, and at one point go rose while park was
 high. That change was taken back. The failing point stays open and is listed.
+
+Crossings of the ranges
+-----------------------
+
+We ran each block's shortest bench once at the crossings of the supply,
+temperature and process ranges, outside CI. ``make crossings`` calls
+``signoff sim`` once for each bench and corner on ``benches/crossings.toml``,
+which lives outside ``signoff/`` so that CI does not pick it up, and
+``tools/crossings.py`` collects the printed figures into
+``build/crossings/table.rst``. A run that fails or prints no figure shows as
+a failure in that table. Every block is simulated as a schematic.
+
+The benches are senseclk (replica trip and fall), offset (the latch without
+mismatch and with five fixed-seed samples), wakedet (threshold and clear) and
+two new ones:
+
+- header: the gated rail's ramp after the header gate enables it, and the
+  clamp after it disables it. The rail carries the gated domain as the macro
+  instances it (go buffer, 17 search-line drivers, 17 latches with their local
+  references, the sense clock and the wordline drivers). The array side of each
+  matchline is a capacitor that the bench sizes before the run from one row
+  of 17 lm_rcell charged from 0 to vdd at the same corner (39.5 to 40.5 fF).
+  Break-before-make is read from the kit devices' channel currents, as the
+  part of the header current that also flows in the clamp.
+- cell: one lm_cell written through lm_wdrv and lm_wldrv, driven by the
+  controller's own gates at 100 MHz, to 0, 1, X, 0, X, 1 and 0 (every change
+  of state once), then held for 34 ns. The wordline carries its full row of
+  16 cells and drivers, and the bit lines carry 15 more cells of the column,
+  whose states must survive the writes.
+
+Each passive crossing differs from a transistor crossing in the passives
+alone, at the end of the range where the transistors are furthest from the
+passives. The memory corners were run on the cell bench only.
+
+============== ======= ======= ======== ========= ==========================================
+Corner         Process vdd (V) temp (C) res, cap  Stresses
+============== ======= ======= ======== ========= ==========================================
+slow_cold      ss      1.08    -40      wcs       slowest devices and slow passives
+fast_hot_low   ff      1.08    105      bcs       leakage against drive at low supply
+fast_cold_high ff      1.32    -40      bcs       fastest edges, rush current, kickback
+slow_bcs       ss      1.08    -40      bcs       slow devices against fast passives
+fast_wcs       ff      1.32    -40      wcs       fast devices against slow passives
+sf_write       sf      1.08    -40      typ       slow access devices against fast pull-ups
+fs_hold        fs      1.32    105      typ       weak pull-ups against leaky NMOS
+============== ======= ======= ======== ========= ==========================================
+
+The main figures are below. The full table, with every printed figure and
+each run's netlist hash, is in the generated file.
+
+==================== ========= ============ ============== ======== ======== ======== =======
+Figure               slow_cold fast_hot_low fast_cold_high slow_bcs fast_wcs sf_write fs_hold
+==================== ========= ============ ============== ======== ======== ======== =======
+trip_static_frac     0.537     0.725        0.664          0.537    0.664
+t_fall_ns            0.693     0.371        0.241          0.693    0.241
+t_decide_ns          0.443     0.286        0.175          0.446    0.174
+offset_mv, nominal   3.3       -2.5         -4.4           -4.4     5.8
+offset_mv, 5 seeds   -2.6..17  -11..15      -12..12        -10..9.2 -1.6..22
+wake_ok_ns           3.21      2.27         1.36           3.21     1.36
+threshold_rise_frac  0.732     0.813        0.800          0.732    0.800
+t_ramp_ns            1.86      1.62         1.04           1.86     1.04
+i_through_off_ua     0.000     4.03         0.24           0.000    0.24
+vddv_clamped_mv      6.6       14.8         9.1            8.0      7.7
+i_vref_clamped_ua    22.8      42.6         47.3           25.7     41.8
+write_errors         0         0            0              0        0        0        0
+hold_errors          0         0            0              0        0        0        0
+t_flip_ns            0.570     0.355        0.229          0.570    0.229    0.461    0.285
+level_high_min_frac  1.000     1.000        1.000          1.000    1.000    1.000    1.000
+==================== ========= ============ ============== ======== ======== ======== =======
+
+Every block works at every crossing. The cell writes every state and holds it
+with no error, the header ramps within the 2.0 ns that the wake budget gives
+the rail at slow, and break-before-make holds on both edges (at most 4.0 uA
+flows through both devices at once, at fast_hot_low, where the rush current
+peaks at 5.9 mA). The findings are these:
+
+- The offset bench stopped its transient 46 ns into the run (0.8 ns after
+  the sense clock) until the bench was changed to 49 ns while these runs were
+  being prepared. The latch regenerates slowly at ss, -40 C, 1.08 V, because
+  both output nodes dwell near 0.5 V, where the cross-coupled NMOS and PMOS
+  sit near their thresholds. At slow_cold it takes 0.44 ns with 75 mV at the
+  input, 0.68 ns with 6.7 mV and 1.4 ns within 0.05 mV of balance, so the
+  late bisection steps did not decide in the short window. With the same
+  cells and the 46 ns bench, 4 of 5 samples failed at slow_cold and 3 of 5 at
+  slow_bcs, and the three that decided read 10 to 11 mV low, because a flag
+  still settling at the end of the window reads as a miss. With 49 ns every
+  run decides. The latch needs 0.44 ns at slow_cold against the plan's
+  0.35 ns for the decision. The search-time row at slow_cold is judged on the
+  macro bench in CI.
+- In power-down the vref pin feeds 23 to 47 uA into the clamped rail. The
+  reference-side dummy in lm_mlsense (xprd) has its gate, source and well on
+  vddv, so at vddv = 0 its channel is on and its drain junction is forward
+  biased from vrl. The header bench shows it at every crossing. The
+  sleep-current row counts vdd alone, so it does not see this current, and
+  vref sags behind its 10 kohm source and must recover after wake. We propose
+  to remove xprd, or to give it a vdd port for its gate and well. A copy
+  without xprd gave 0.003 uA at fast_cold_high and 0.00003 uA at slow_cold,
+  vddv_clamped_mv fell from 9.1 to 0.43 at fast_cold_high, and the nominal
+  offset moved by -0.6 mV at typ and -0.4 mV at slow_cold. xprd was then
+  removed from lm_mlsense.
+- The passive corner moves the latch offset of every seed alike, by -7.7 to
+  -7.9 mV at ss (slow_bcs against slow_cold) and by +10.2 to +11.3 mV at ff
+  (fast_wcs against fast_cold_high). The kick balance is set by the MIM of lm_vrefrc, which
+  follows the capacitor corner, while the matchline side follows the
+  transistors. This takes up to a fifth of the 60 mV that each side of vref
+  holds for offset. A reference-side capacitor made of the same junctions
+  and overlaps as the matchline would track it. This was not tried.
+- The wake detector still rises at 0.73 to 0.81 vdd on a slow ramp, as
+  listed under wakedet_threshold.
+
+The figures come from one ``make crossings`` run on commit bb9eec3 with
+local changes (the 0.6 um compare stacks and the present search path, with
+xprd still in lm_mlsense), and no cell or bench changed while it ran. The runs with the
+46 ns offset bench and without xprd were made on copies with ``signoff sim``
+and are not kept in the project.

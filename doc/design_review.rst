@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults that they
-could show. A second review of the plan added five cases (R1 to R5). Each row
+could show. A second review of the plan added five cases (R1 to R5), and a
+review of the first cut, after the whole macro first worked at five corners on
+the schematic, added nine (FC1 to FC9), and the block runs at the crossings of
+the ranges added three (X1 to X3). Each row
 below gives the failing case, its severity, the fix and the test or run that
 covers it. Where nothing covers a case yet, the row says so and the case is
 listed in ``signoff/pending``.
@@ -163,3 +166,86 @@ Findings
        released with isolation.
      - wake bench: the pending search rises before sleep falls and its flags
        are checked.
+   * - FC1
+     - go_set and valid carry gate loads only, while comparable nets carry
+       10 to 28 fF, which hides 20 to 45 ps at slow_cold.
+     - moderate
+     - Both nets carry 10 fF of wire in the top netlist.
+     - search deck and macro bench at slow_cold and slow_hot (design notes,
+       search time before drawing).
+   * - FC2
+     - The matchline's capacitance to ground ignores the vss strip above it,
+       about 4 fF and 80 ps of replica fall at slow_cold.
+     - moderate
+     - 0.25 fF/um on every matchline and on the replica matchline.
+     - search deck and macro bench at slow_cold and slow_hot.
+   * - FC3
+     - 2.92 ns at slow_cold leaves no room for the drawn core, while the miss
+       side holds about 0.5 V of unused reserve.
+     - serious
+     - Wider compare stacks, a NAND2 search gate with a settled enable, a
+       1.5 um latch tail. Both sides at the sense instant are printed. The
+       2.6 ns aim was missed on the schematic (2.68 ns at slow_cold); the
+       miss-side reserve is still unused.
+     - search deck (search_time_fine, 5 ps step) and macro bench at
+       slow_cold and slow_hot, with match_side_mv and miss_side_mv.
+   * - FC4
+     - vref_dip_mv watches the shared vref, not the local node that each
+       latch decides against.
+     - moderate
+     - vrl_dip_mv on the local reference of the row that decides last.
+     - macro bench and search deck, every corner they run at.
+   * - FC5
+     - A systematic offset of +5.4 mV from the unequal loads of the two
+       inputs takes part of the 30 mV stretch.
+     - moderate
+     - The lm_vrefrc MIM sets the balance of the two kicks and was sized for
+       zero offset. A reference-side dummy was tried and removed (it leaked
+       from vref in power-down).
+     - offset bench with the extracted core, 40 samples in latchmatch.toml
+       and the systematic row of the lm_mlsense configuration.
+   * - FC6
+     - t_search and the flag lead are read off points up to 100 ps apart.
+     - moderate
+     - A 5 ps search deck beside the macro bench; the difference is recorded
+       (41 to 49 ps, the coarse step reading later).
+     - search_time_fine at slow_cold and slow_hot, and ``make search-step``.
+   * - FC7
+     - The sleep current is measured at the lowest-leakage pin state of the
+       write drivers, about 25 nA from the limit.
+     - serious
+     - Not covered yet. The wordline drivers' pull-up moved to the gated
+       rail (23 nA), which the wider compare stacks then used.
+     - not covered yet, listed.
+   * - FC8
+     - A key bit that arrives after go is lost silently.
+     - serious
+     - Not covered yet.
+     - not covered yet, listed.
+   * - FC9
+     - The write hold is near zero when the write pins come from a kit flop.
+     - serious
+     - Not covered yet.
+     - not covered yet, listed.
+   * - X1
+     - In power-down the reference-side dummy of lm_mlsense drew 23 to 47 uA
+       from the vref pin, its drain forward-biased into its NWell on the
+       clamped rail. The sleep-current row counts vdd only.
+     - serious
+     - The dummy was removed.
+     - header bench at the crossings (i_vref_clamped_ua), ``make crossings``.
+   * - X2
+     - The lm_vrefrc MIM follows the capacitor corner while the matchline
+       follows the transistors, so every offset sample moves by -8 mV (ss
+       with bcs passives) or +11 mV (ff with wcs passives).
+     - moderate
+     - None yet. A reference-side capacitor built from the matchline's own
+       junctions and overlaps would track it. Listed.
+     - offset bench at the crossings, ``make crossings``.
+   * - X3
+     - The offset bench stopped 0.8 ns after the sense edge, so near balance
+       the latch did not decide at ss, -40 C, and three samples read 10 mV
+       low.
+     - moderate
+     - The bench runs 4 ns past the sense edge.
+     - offset bench at every corner of the lm_mlsense configuration.

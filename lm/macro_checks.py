@@ -145,6 +145,64 @@ def ml_margin(time, mls, sclk, vddv, sequence, rises):
     return worst
 
 
+def sense_sides(time, mls, refs, sclk, vddv, sequence, rises):
+    """(match side, miss side) in V: the smallest full-match ml above its own reference and the
+    smallest reference above a one-bit-miss ml, each at its search's sense instant, over every search."""
+    if len(refs) != len(mls):
+        raise MeasureError(f"{len(mls)} matchlines and {len(refs)} references")
+    match_side, miss_side = None, None
+    for item, (start, stop) in zip(sequence.searches, windows(time, rises)):
+        counts = [patterns.misses(entry, item.key) for entry in sequence.entries_at(item.start_ns)]
+        if len(counts) != len(mls):
+            raise MeasureError(f"{len(counts)} entries and {len(mls)} matchlines")
+        if 0 not in counts and 1 not in counts:
+            continue
+        instant = sense_instant(time, sclk, vddv, start, stop)
+        for ml, ref, count in zip(mls, refs, counts):
+            above = measure.value_at(time, ml, instant) - measure.value_at(time, ref, instant)
+            if count == 0:
+                match_side = above if match_side is None else min(match_side, above)
+            elif count == 1:
+                miss_side = -above if miss_side is None else min(miss_side, -above)
+    if match_side is None or miss_side is None:
+        raise MeasureError(f"no search has a {'matching row' if match_side is None else 'one-bit miss'}")
+    return match_side, miss_side
+
+
+def local_ref_dip(time, refs, dones, sclk, vddv, rises):
+    """Largest drop of the local reference of the row that decides last, below its level at the
+    search rise, from the sense instant to DIP_NS after it, in V."""
+    if len(refs) != len(dones):
+        raise MeasureError(f"{len(refs)} references and {len(dones)} done outputs")
+    dips = []
+    for index, (start, stop) in enumerate(windows(time, rises)):
+        instant = sense_instant(time, sclk, vddv, start, stop)
+        decided = [measure.crossing(time, done, vddv / 2, "rise", instant, stop) for done in dones]
+        if None in decided:
+            raise MeasureError(f"row {decided.index(None)} never decides in search {index}")
+        last = int(np.argmax(decided))
+        lowest = measure.window_min(time, refs[last], instant, instant + DIP_NS * NS)
+        dips.append(measure.value_at(time, refs[last], start) - lowest)
+    return max(dips)
+
+
+def path_segments(time, stages, rises, search_index):
+    """Delays along the search path of one search, in s.
+
+    stages lists (name, wave, level, edge) in path order from the search pin; each
+    segment runs from one stage's first crossing after the one before to the next.
+    """
+    start, stop = windows(time, rises)[search_index]
+    found, after = [], start
+    for name, wave, level, edge in stages:
+        at = measure.crossing(time, wave, level, edge, after, stop)
+        if at is None:
+            raise MeasureError(f"{name} never crosses {level:.4g} V ({edge}) in search {search_index}")
+        found.append((name, at))
+        after = at
+    return [(name, at - before) for (_, before), (name, at) in zip(found, found[1:])]
+
+
 def vref_dip(time, vref, sclk, vddv, rises):
     """Largest drop of vref below its level at the search rise, from the sense instant to DIP_NS after it, in V."""
     dips = []

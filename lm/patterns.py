@@ -149,3 +149,15 @@ WAKE = Sequence(
     stop_ns=300.0,
     notes={"sleep_rise_ns": 26.0, "sleep_fall_ns": 236.0, "quiet_ns": (130.0, 230.0), "pending": 0},
 )
+
+
+# SEARCH DECK
+# The macro bench's first search (every row one bit off) and a search of 0xFFFF on the same
+# entries (full matches, a one-bit miss in row 11, all-miss rows 7 to 9), in a short deck
+# whose time step can be bounded across both searches.
+SEARCH = Sequence(
+    initial=MACRO_INITIAL,
+    writes=[],
+    searches=[Search(10.0, 0x0001), Search(20.0, 0xFFFF)],
+    stop_ns=26.0,
+)

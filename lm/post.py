@@ -9,6 +9,9 @@ from lm.patterns import ROWS
 
 MATCHES = [f"v(match_{row})" for row in range(ROWS)]
 MATCHLINES = [f"v(xdut.ml_{row})" for row in range(ROWS)]
+# local references and done outputs of the 16 rows and, last, the replica row
+REFERENCES = [f"v(xdut.vrl_{row})" for row in range(ROWS + 1)]
+DONES = [f"v(xdut.done_{row})" for row in range(ROWS + 1)]
 BRANCH = ("i(vsense)", "vsense#branch")
 
 

@@ -61,12 +61,14 @@ def write_events(writes):
 
 
 def initial_conditions(entries, instance="xdut.xarr"):
+    # Only x and y are set. With xb and yb set as well the operating point took 270 s of
+    # gmin stepping at slow_cold against 120 s, and the cells settle to the same state.
     lines = []
     for row, entry in enumerate(entries):
         for bit in range(BITS):
             x, y = patterns.cell_state(entry, bit)
             cell = f"{instance}.xc_{row}_{bit}"
-            values = {"x": x, "xb": 1 - x, "y": y, "yb": 1 - y}
+            values = {"x": x, "y": y}
             lines.append(".ic " + " ".join(f"v({cell}.{node})={'{vdd}' if level else '0'}" for node, level in values.items()))
     return lines
 
@@ -112,10 +114,10 @@ def bench_lines(sequence, sleep_events=(), rst_events=((3.0, 1),), clock_events=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["macro", "wake"])
+    parser.add_argument("bench", choices=["macro", "wake", "search"])
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
-    sequence = {"macro": patterns.MACRO, "wake": patterns.WAKE}[args.bench]
+    sequence = {"macro": patterns.MACRO, "wake": patterns.WAKE, "search": patterns.SEARCH}[args.bench]
     sleep = []
     if "sleep_rise_ns" in sequence.notes:
         sleep = [(sequence.notes["sleep_rise_ns"], 1), (sequence.notes["sleep_fall_ns"], 0)]

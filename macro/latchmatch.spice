@@ -56,45 +56,64 @@ xsd_16 vdd     go park rsl   rslb   vddv vss lm_sldrv
 
 * MATCHLINE SENSE
 * each flag drives its match pin directly; park holds the flags low while the rail is off
-xms_0  ml_0  vref go sclk park match_0  done_0  vddv vss lm_mlsense
-xms_1  ml_1  vref go sclk park match_1  done_1  vddv vss lm_mlsense
-xms_2  ml_2  vref go sclk park match_2  done_2  vddv vss lm_mlsense
-xms_3  ml_3  vref go sclk park match_3  done_3  vddv vss lm_mlsense
-xms_4  ml_4  vref go sclk park match_4  done_4  vddv vss lm_mlsense
-xms_5  ml_5  vref go sclk park match_5  done_5  vddv vss lm_mlsense
-xms_6  ml_6  vref go sclk park match_6  done_6  vddv vss lm_mlsense
-xms_7  ml_7  vref go sclk park match_7  done_7  vddv vss lm_mlsense
-xms_8  ml_8  vref go sclk park match_8  done_8  vddv vss lm_mlsense
-xms_9  ml_9  vref go sclk park match_9  done_9  vddv vss lm_mlsense
-xms_10 ml_10 vref go sclk park match_10 done_10 vddv vss lm_mlsense
-xms_11 ml_11 vref go sclk park match_11 done_11 vddv vss lm_mlsense
-xms_12 ml_12 vref go sclk park match_12 done_12 vddv vss lm_mlsense
-xms_13 ml_13 vref go sclk park match_13 done_13 vddv vss lm_mlsense
-xms_14 ml_14 vref go sclk park match_14 done_14 vddv vss lm_mlsense
-xms_15 ml_15 vref go sclk park match_15 done_15 vddv vss lm_mlsense
+xms_0  ml_0  vrl_0 go sclk park match_0  done_0  vddv vss lm_mlsense
+xms_1  ml_1  vrl_1 go sclk park match_1  done_1  vddv vss lm_mlsense
+xms_2  ml_2  vrl_2 go sclk park match_2  done_2  vddv vss lm_mlsense
+xms_3  ml_3  vrl_3 go sclk park match_3  done_3  vddv vss lm_mlsense
+xms_4  ml_4  vrl_4 go sclk park match_4  done_4  vddv vss lm_mlsense
+xms_5  ml_5  vrl_5 go sclk park match_5  done_5  vddv vss lm_mlsense
+xms_6  ml_6  vrl_6 go sclk park match_6  done_6  vddv vss lm_mlsense
+xms_7  ml_7  vrl_7 go sclk park match_7  done_7  vddv vss lm_mlsense
+xms_8  ml_8  vrl_8 go sclk park match_8  done_8  vddv vss lm_mlsense
+xms_9  ml_9  vrl_9 go sclk park match_9  done_9  vddv vss lm_mlsense
+xms_10 ml_10 vrl_10 go sclk park match_10 done_10 vddv vss lm_mlsense
+xms_11 ml_11 vrl_11 go sclk park match_11 done_11 vddv vss lm_mlsense
+xms_12 ml_12 vrl_12 go sclk park match_12 done_12 vddv vss lm_mlsense
+xms_13 ml_13 vrl_13 go sclk park match_13 done_13 vddv vss lm_mlsense
+xms_14 ml_14 vrl_14 go sclk park match_14 done_14 vddv vss lm_mlsense
+xms_15 ml_15 vrl_15 go sclk park match_15 done_15 vddv vss lm_mlsense
 * replica latch: always decides miss, and its done bit joins the completion
-xms_16 rml   vref go sclk park rflag   done_16 vddv vss lm_mlsense
+xms_16 rml   vrl_16 go sclk park rflag   done_16 vddv vss lm_mlsense
+
+* LOCAL REFERENCES
+xrf_0  vref vrl_0  vss lm_vrefrc
+xrf_1  vref vrl_1  vss lm_vrefrc
+xrf_2  vref vrl_2  vss lm_vrefrc
+xrf_3  vref vrl_3  vss lm_vrefrc
+xrf_4  vref vrl_4  vss lm_vrefrc
+xrf_5  vref vrl_5  vss lm_vrefrc
+xrf_6  vref vrl_6  vss lm_vrefrc
+xrf_7  vref vrl_7  vss lm_vrefrc
+xrf_8  vref vrl_8  vss lm_vrefrc
+xrf_9  vref vrl_9  vss lm_vrefrc
+xrf_10 vref vrl_10 vss lm_vrefrc
+xrf_11 vref vrl_11 vss lm_vrefrc
+xrf_12 vref vrl_12 vss lm_vrefrc
+xrf_13 vref vrl_13 vss lm_vrefrc
+xrf_14 vref vrl_14 vss lm_vrefrc
+xrf_15 vref vrl_15 vss lm_vrefrc
+xrf_16 vref vrl_16 vss lm_vrefrc
 
 * SENSE CLOCK
 xsc rml park sclk vddv vss lm_senseclk
 
 * WRITE PATH
-xwl_0  wl_en_n_0  wl_0  vdd vss lm_wldrv
-xwl_1  wl_en_n_1  wl_1  vdd vss lm_wldrv
-xwl_2  wl_en_n_2  wl_2  vdd vss lm_wldrv
-xwl_3  wl_en_n_3  wl_3  vdd vss lm_wldrv
-xwl_4  wl_en_n_4  wl_4  vdd vss lm_wldrv
-xwl_5  wl_en_n_5  wl_5  vdd vss lm_wldrv
-xwl_6  wl_en_n_6  wl_6  vdd vss lm_wldrv
-xwl_7  wl_en_n_7  wl_7  vdd vss lm_wldrv
-xwl_8  wl_en_n_8  wl_8  vdd vss lm_wldrv
-xwl_9  wl_en_n_9  wl_9  vdd vss lm_wldrv
-xwl_10 wl_en_n_10 wl_10 vdd vss lm_wldrv
-xwl_11 wl_en_n_11 wl_11 vdd vss lm_wldrv
-xwl_12 wl_en_n_12 wl_12 vdd vss lm_wldrv
-xwl_13 wl_en_n_13 wl_13 vdd vss lm_wldrv
-xwl_14 wl_en_n_14 wl_14 vdd vss lm_wldrv
-xwl_15 wl_en_n_15 wl_15 vdd vss lm_wldrv
+xwl_0  wl_en_n_0  wl_0  vddv vss lm_wldrv
+xwl_1  wl_en_n_1  wl_1  vddv vss lm_wldrv
+xwl_2  wl_en_n_2  wl_2  vddv vss lm_wldrv
+xwl_3  wl_en_n_3  wl_3  vddv vss lm_wldrv
+xwl_4  wl_en_n_4  wl_4  vddv vss lm_wldrv
+xwl_5  wl_en_n_5  wl_5  vddv vss lm_wldrv
+xwl_6  wl_en_n_6  wl_6  vddv vss lm_wldrv
+xwl_7  wl_en_n_7  wl_7  vddv vss lm_wldrv
+xwl_8  wl_en_n_8  wl_8  vddv vss lm_wldrv
+xwl_9  wl_en_n_9  wl_9  vddv vss lm_wldrv
+xwl_10 wl_en_n_10 wl_10 vddv vss lm_wldrv
+xwl_11 wl_en_n_11 wl_11 vddv vss lm_wldrv
+xwl_12 wl_en_n_12 wl_12 vddv vss lm_wldrv
+xwl_13 wl_en_n_13 wl_13 vddv vss lm_wldrv
+xwl_14 wl_en_n_14 wl_14 vddv vss lm_wldrv
+xwl_15 wl_en_n_15 wl_15 vddv vss lm_wldrv
 xwd_0  wen wdata_0  wcare_0  blx_0  blxb_0  bly_0  blyb_0  vdd vss lm_wdrv
 xwd_1  wen wdata_1  wcare_1  blx_1  blxb_1  bly_1  blyb_1  vdd vss lm_wdrv
 xwd_2  wen wdata_2  wcare_2  blx_2  blxb_2  bly_2  blyb_2  vdd vss lm_wdrv
@@ -122,6 +141,9 @@ xvr vref vss lm_vrefcap
 * WIRE LOADS
 * 0.2 fF/um on routes between blocks, lengths from the floorplan of array and periphery
 cw_go   go     vss 28f
+* go_set runs from the go latch to the go driver, valid from its loop to the pin
+cw_gset go_set vss 10f
+cw_val  valid  vss 10f
 cw_park park   vss 28f
 cw_sclk sclk   vss 10f
 cw_vref vref   vss 10f

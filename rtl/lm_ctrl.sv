@@ -132,7 +132,12 @@ module lm_ctrl (
   sg13g2_dlygate4sd1_1 accept_delay (.X(accept_late), .A(accept));
   assign go_reset_n = rst_n & ~all_done & ~isolate;
 
-  sg13g2_nand4_1 search_gate (.Y(go_set_n), .A(search), .B(accept_late), .C(armed), .D(rst_n));
+  // The enable settles before search rises, so search passes one NAND2 instead of a
+  // four-high stack, which took 0.16 ns more at slow_cold.
+  logic search_enable;
+
+  sg13g2_and3_1 search_enable_gate (.X(search_enable), .A(accept_late), .B(armed), .C(rst_n));
+  sg13g2_nand2_2 search_gate (.Y(go_set_n), .A(search), .B(search_enable));
   sg13g2_nand2_1 go_keep (.Y(go_keep_n), .A(go), .B(go_reset_n));
   sg13g2_nand2_2 go_latch (.Y(go), .A(go_set_n), .B(go_keep_n));
   sg13g2_a21oi_1 arm_gate (.Y(armed), .A1(seen), .A2(search), .B1(go));

@@ -45,6 +45,7 @@ def default_settings():
         "hit_v": [1.15, 1.14, 1.16, 1.12, 1.15, 1.13, 1.17, 1.15],
         "near_v": [0.70, 0.72, 0.69, 0.71, 0.74, 0.70, 0.68, 0.73],
         "dip_mv": [5, 8, 6, 14, 7, 9, 10, 6],
+        "local_dip_mv": [3, 4, 2, 9, 3, 5, 4, 3],   # on the replica row's reference, which decides last
         "replica_ns": [0.8, 0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.78],
         "peak_a": [2e-3, 3e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3, 2.5e-3],
     }
@@ -67,6 +68,8 @@ def build(sequence=MACRO, **changes):
     rsl, det, current = Trace(0.0), Trace(0.0), Trace(IDLE)
     flags = [Trace(0.0) for _ in range(ROWS)]
     mls = [Trace(VDDV) for _ in range(ROWS)]
+    refs = [Trace(VREF) for _ in range(ROWS + 1)]
+    dones = [Trace(0.0) for _ in range(ROWS + 1)]
     pulses = [(item.start_ns + 0.5, settings["peak_a"][index]) for index, item in enumerate(sequence.searches)]
     pulses += [(write.launch_ns + 0.5, WRITE_PEAK) for write in sequence.writes]
     for start, peak in sorted(pulses):
@@ -111,6 +114,14 @@ def build(sequence=MACRO, **changes):
         det.step(start + 0.7 + settings["replica_ns"][index], VDDV)
         rsl.step(start + 2.7, 0.0)
         det.step(start + 2.9, 0.0)
+        for row, (ref, done) in enumerate(zip(refs, dones)):
+            # row 0 dips most but decides first, so a dip read on the wrong row shows
+            local = settings["local_dip_mv"][index] if row == ROWS else (20 if row == 0 else 1)
+            ref.to(sense, VREF)
+            ref.to(sense + 0.3, VREF - local * 1e-3)
+            ref.to(sense + 0.9, VREF)
+            done.step(sense + 0.2 + 0.01 * row, VDDV)
+            done.step(sense + 1.2, 0.0)
         entries = sequence.entries_at(item.start_ns)
         for row, ml in enumerate(mls):
             ml.to(start + 0.6, VDDV)
@@ -119,7 +130,7 @@ def build(sequence=MACRO, **changes):
             ml.to(sense + 1.3, VDDV)
 
     # time grid
-    traces = [search, valid, sclk, vref, rsl, det, current] + flags + mls
+    traces = [search, valid, sclk, vref, rsl, det, current] + flags + mls + refs + dones
     grid = time_grid(traces, sequence.stop_ns, 1501, 1500, seed=7)
 
     column = {"v(search)": search.sample(grid), "v(valid)": valid.sample(grid), "v(xdut.sclk)": sclk.sample(grid),
@@ -129,6 +140,9 @@ def build(sequence=MACRO, **changes):
     for row in range(ROWS):
         column[f"v(match_{row})"] = flags[row].sample(grid)
         column[f"v(xdut.ml_{row})"] = mls[row].sample(grid)
+    for row in range(ROWS + 1):
+        column[f"v(xdut.vrl_{row})"] = refs[row].sample(grid)
+        column[f"v(xdut.done_{row})"] = dones[row].sample(grid)
     return grid * NS, column
 
 
@@ -455,7 +469,8 @@ def test_print_listing_and_log_of_ngspice_are_read(sign_run):
 DECK_ORDER = (["v(clk)", "v(search)", "v(valid)", "v(ready)", "v(key_0)", "v(vdd)", "i(vsense)", "v(vref)"]
               + [f"v(match_{row})" for row in range(ROWS)] + [f"v(xdut.ml_{row})" for row in range(ROWS)]
               + ["v(xdut.rml)", "v(xdut.rsl)", "v(xdut.sclk)", "v(xdut.go)", "v(xdut.vddv)", "v(xdut.xsc.det)",
-                 "v(xdut.park)", "v(xdut.wake_ok)"])
+                 "v(xdut.park)", "v(xdut.wake_ok)"]
+              + [f"v(xdut.vrl_{row})" for row in range(ROWS + 1)] + [f"v(xdut.done_{row})" for row in range(ROWS + 1)])
 
 
 def post(folder, **environment):
@@ -463,7 +478,8 @@ def post(folder, **environment):
 
 
 FIGURES = {"errors", "flags_checked", "t_search_ns", "flag_lead_ns", "ml_margin_mv", "ml_match_min_v",
-           "ml_miss_max_v", "vref_dip_mv", "replica_skew_pct", "e_search_pj", "cpu_s_per_ns"}
+           "ml_miss_max_v", "match_side_mv", "miss_side_mv", "vref_dip_mv", "vrl_dip_mv", "replica_skew_pct",
+           "e_search_pj", "cpu_s_per_ns"}
 
 
 @pytest.fixture(scope="module")
@@ -486,7 +502,10 @@ def test_post_prints_every_figure(clean_run):
     assert figures["ml_margin_mv"] == pytest.approx(worst[0] * 1e3, abs=1e-3)
     assert figures["ml_match_min_v"] == pytest.approx(worst[1], abs=1e-6)
     assert figures["ml_miss_max_v"] == pytest.approx(worst[2], abs=1e-6)
+    assert figures["match_side_mv"] == pytest.approx((min(hit for _, hit, _, _ in margins()) - VREF) * 1e3, abs=1e-3)
+    assert figures["miss_side_mv"] == pytest.approx((VREF - max(near for _, _, near, _ in margins())) * 1e3, abs=1e-3)
     assert figures["vref_dip_mv"] == pytest.approx(14, abs=1e-3)
+    assert figures["vrl_dip_mv"] == pytest.approx(9, abs=1e-3)
     assert figures["replica_skew_pct"] == pytest.approx(0.04 / 0.82 * 100, abs=1e-3)
     assert figures["e_search_pj"] == pytest.approx(1.19 * 12.5, rel=1e-5)
     assert figures["cpu_s_per_ns"] == pytest.approx(2.0, rel=1e-6)
