@@ -3,6 +3,9 @@
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd_src 1
 vsense vdd_src vdd 0
+* 10 pF of grid decoupling ahead of the current sense, outside what vsense measures. With the
+* bare 1 ohm feed the macro bench at fast_hot stopped with 'timestep too small' at vdd_src.
+cdec vdd_src 0 10p
 vload vdd_load 0 {vdd}
 vrs vref_pin 0 {vref_frac*vdd}
 rrs vref_pin vref 10k

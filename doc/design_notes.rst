@@ -172,10 +172,19 @@ step:
 4. The wider stacks raised the sleep current (see the note on power-down
    current below), so the stacks went back to 0.6 um: 2.725 ns with a 100 ps
    step and 2.684 ns with a 5 ps step at slow_cold, and 2.666 ns and
-   2.621 ns at slow_hot.
+   2.621 ns at slow_hot. The table's second column is this design.
+5. Once the drawn latch was in (next notes), only the search-line device of
+   each stack went to 1.2 um, with the data device at 0.6 um. Its gate is low
+   in power-down, so it adds no gate current, and the pair conducts about as
+   an 0.8 um stack while ml sees the 0.6 um junction. The line drivers and
+   their NAND stage grew by 1.5 times to drive the heavier lines. On the
+   schematic with the drawn latch's wiring added by hand (slow_cold, 100 ps
+   step) this took 3.100 ns to 2.931 ns, and the wake bench at fast_hot gave
+   2.989 uA.
 
 The design review asked for at most 2.6 ns at slow_cold and slow_hot on the
-schematic before drawing. We reached 2.68 ns and 2.62 ns. The miss side still
+schematic before drawing. We reached 2.68 ns and 2.62 ns before the fifth
+change, and 2.60 ns at slow_cold with a 100 ps step after it. The miss side still
 has a large reserve (a one-bit miss sits 0.55 V below its reference at the
 sense instant, a full match 0.21 V above it), which a replica discharged
 faster than a one-bit-miss row would turn into time. That changes the
@@ -251,6 +260,43 @@ leaving xb and yb to the cells, cut it to 120 s with the same stored state
 (the storage probe checks every node at the end of each run). A run that
 started from the initial conditions without an operating point (uic) never
 woke up. .nodeset lines beside the .ic lines made it slower (340 s).
+
+Drawn sensing core
+------------------
+
+``layout/core.py`` draws lm_mlsense (one row's precharge and latch) and
+lm_senseclk (replica detector and sense-clock buffer) with gdstk, and
+``make layout`` builds both GDS files. The local reference filter lm_vrefrc
+stays schematic. Each drawn cell has a configuration of kind analog in
+``signoff/`` with one row on that block alone: the systematic offset of the
+latch (plus or minus 15 mV) and the replica fall (at most 1.0 ns), each at
+typ, slow_cold, slow_hot and fast_hot.
+
+The first layout placed the input pair and both cross-coupled pairs on one
+diffusion each (A A B B B B A A with end dummies). The geometry measurement
+flagged all three pairs. The BSIM-style average of 1/(SA + L/2) over fingers
+is convex in SA, so on one diffusion the outer device always reads
+differently from the inner one, whatever the dummies. The pairs are now
+two-row common-centroid arrays (A B over B A, or A A B B over B B A A), each
+row closed by off gates, with the rows crossed so that both devices see the
+same set of positions. All seven pairs (input pair, cross-coupled NMOS and
+PMOS, both reset pairs and both output inverter pairs) measure equal.
+
+The drawn latch was slow. With the second layout in the macro, the search
+deck at slow_cold (100 ps step) gave 3.121 ns against 2.725 ns on the
+schematic. A copy of the search deck with the latch's inner nodes saved
+showed the sense clock to done path growing from 505 ps to 725 ps, spread
+over the latch output (+100 ps), the output inverter, the done NOR and the
+done driver, and the sense clock 60 ps later (each latch added 5.5 fF to
+sclk). The schematic with the extracted wiring added by hand reproduced the
+extracted figure within 20 ps, while doubling the latch devices gained only
+30 ps, so the wiring had to shrink. The third layout puts the output
+inverters, SR latch, done and flag logic in one row across the lower well
+edge, in the bands that the 3 um well spacing of the matched devices leaves
+empty, and brings the cell from 388 um2 to 287 um2 and its wiring from
+49.8 fF to 36.2 fF (outa 7.5 to 5.9 fF, sa 5.8 to 3.1 fF, nd 4.8 to
+2.2 fF, qb 6.1 to 2.8 fF). The search deck then gave 2.840 ns at slow_cold
+(100 ps step) on that layout with the present array.
 
 Timestep failure at typ
 -----------------------
