@@ -87,6 +87,21 @@ when all cores are busy). A controller sweep shared two cores with it during
 that run. The block benches senseclk and wakedet feed no row, so `signoff run`
 skips them, and they are run with `signoff sim`.
 
+The CI run of the design with the drawn core (`.ci/run` on a fresh clone of
+commit 48f9f78, empty HOME, nothing else on the machine) took 1953 s for
+`make test`, 32.5 minutes against the 30 we aim at. The spec check of
+latchmatch took 1735 s of it, the two drawn cells' configurations about two
+minutes together, and the tests, layout and checks the rest. The file times
+of the spec check's run folders show where the time goes, counted from its
+start: the five macro runs and three wake runs start at once and end after
+554 to 647 s (the macro runs) and 644 to 739 s (the wake runs); the other two
+wake runs and the 40 offset samples fill the freed cores until 1215 s and
+998 s; the two runs of the search deck (5 ps step) start only at 957 and
+979 s and take about 770 s each, ending at 1730 s. The overrun is this last
+wave: signoff starts the search deck after every run of the specification's
+rows, and its bench setting minutes = 120 does not move it forward. Started
+with the first wave, the spec check would end near 1215 s.
+
 Search time at slow
 -------------------
 
@@ -247,9 +262,29 @@ The offset follows the ratio of the two kicks, matchline against local
 reference, and so the MIM of lm_vrefrc. With the 0.6 um stacks the offset
 bench at typ gave -3.5 mV at 4.8 um, +2.0 mV at 5.1 um and +6.8 mV at
 5.4 um (about 1.9 mV for each um2), and the MIM is now 5.0 um square
-(+0.3 mV). Note that the MIM follows the capacitor corner while the
+(+0.3 mV). Removing xprd then moved it by about -0.6 mV, and the drawn
+cell as extracted reads -0.85 mV at typ (lm_mlsense configuration, CI run of
+48f9f78). Note that the MIM follows the capacitor corner while the
 matchline follows the transistors, which moves every sample alike by -8 mV
 at ss with bcs passives and +11 mV at ff with wcs passives (crossings below).
+
+Offset spread and search energy with the drawn core
+---------------------------------------------------
+
+The CI run of the design with the drawn core (commit 48f9f78) gave 40
+offset samples with a mean of -3.0 mV and a sigma of 12.4 mV (mean minus and
+plus three sigma: -40.3 and +34.3 mV), against +5.4 mV and 8.9 mV in the CI run of
+commit bb9eec3 on the schematic. The mean moved as the MIM tuning intended; the
+spread grew by 40 %. Between the two runs the latch tail went from 1.0 to
+1.5 um, its output inverters and SR latch grew, the compare stacks and line
+drivers changed and the core was drawn, and no run was made that separates
+these. The 60 mV row holds; the 30 mV stretch row is missed.
+
+The search energy at typ rose from 4.75 pJ (CI run of bb9eec3, schematic) to
+6.78 pJ in the CI run of 48f9f78, still under the 8 pJ limit: the 1.2 um search-line
+devices of 272 stacks and the 1.5 times larger line drivers charge more
+gate per search, and the drawn core adds its wiring. The split between
+these was not measured.
 
 Operating point of the preloaded array
 --------------------------------------
@@ -297,6 +332,11 @@ empty, and brings the cell from 388 um2 to 287 um2 and its wiring from
 49.8 fF to 36.2 fF (outa 7.5 to 5.9 fF, sa 5.8 to 3.1 fF, nd 4.8 to
 2.2 fF, qb 6.1 to 2.8 fF). The search deck then gave 2.840 ns at slow_cold
 (100 ps step) on that layout with the present array.
+
+Line drivers 1.5 times larger in lm_senseclk's sense-clock buffer gained
+about 26 ps at slow_cold on the schematic with the extracted wiring added by
+hand, but the layout script's placement of the larger devices then gave DRC
+and LVS errors in the kit's decks, and the change was taken back.
 
 Timestep failure at typ
 -----------------------
@@ -514,7 +554,8 @@ peaks at 5.9 mA). The findings are these:
   listed under wakedet_threshold.
 
 The figures come from one ``make crossings`` run on commit bb9eec3 with
-local changes (the 0.6 um compare stacks and the present search path, with
-xprd still in lm_mlsense), and no cell or bench changed while it ran. The runs with the
+local changes (0.6 um compare stacks, with xprd still in lm_mlsense, before
+the search-line devices went to 1.2 um, the line drivers grew and the core
+was drawn); it has not been repeated on the present design, and no cell or bench changed while it ran. The runs with the
 46 ns offset bench and without xprd were made on copies with ``signoff sim``
 and are not kept in the project.

@@ -24,37 +24,58 @@ Block diagram
                                               match[15:0], valid, ready
 ```
 
-The always-on domain (vdd) holds the array, the write path, the wake
+The always-on domain (vdd) holds the array, the write drivers, the wake
 detector, the controller and the output stages. The gated domain (vddv) holds
-lm_sldrv, lm_mlsense and lm_senseclk. The datasheet is in
-``doc/datasheet.rst``.
+lm_sldrv, lm_mlsense, lm_senseclk and the wordline drivers, whose pull-down
+holds each wordline low while the rail is clamped. The sensing core
+(lm_mlsense and lm_senseclk) is drawn by ``layout/core.py`` and simulated as
+extracted in every macro run. The datasheet is in ``doc/datasheet.rst``.
 
 Results
 -------
 
-All figures are from the schematic (no block is drawn yet) and were printed
-by `signoff sim` on the bench named in the table, at the corner named, on the
-design as committed here.
+The figures below were printed by `signoff run` in the CI run of this
+design (`.ci/run` on a fresh clone), on the bench and at the corner named.
+Rows marked extracted core ran with the drawn lm_mlsense and lm_senseclk as
+extracted by signoff and the rest of the macro (array, drivers, controller)
+as schematic, which is what the specification asks for those rows.
+
+| Row | Limit | Figure | Corner | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function (errors) | 0 | 0 | typ, slow_cold, slow_hot, fast_hot, sf_cold | macro | extracted core | met |
+| flags_checked | at least 96 | 128 | every corner | macro | extracted core | met |
+| search_time | at most 3.0 ns | 2.840 ns / 2.788 ns | slow_cold / slow_hot | macro | extracted core | met |
+| search_time_typ (stretch) | at most 1.8 ns | 1.697 ns | typ | macro | extracted core | met |
+| ml_margin | at least 150 mV | 756 mV | slow_hot | macro | extracted core | met |
+| search_energy | at most 8 pJ | 6.78 pJ | typ | macro | extracted core | met |
+| latch_offset (mean plus 3 sigma, 40 samples) | at most 60 mV | 34.3 mV (mean -3.0 mV, sigma 12.4 mV, mean minus 3 sigma -40.3 mV) | typ | offset | extracted core | met |
+| latch_offset_stretch | at most 30 mV | 34.3 mV (-40.3 mV at the low end) | typ | offset | extracted core | missed |
+| wake_function (errors) | 0 | 0 | every corner | wake | extracted core | met |
+| wake_time | at most 10 ns | 7.88 ns / 8.48 ns | slow_cold / slow_hot | wake | extracted core | met |
+| sleep_current | at most 3 uA | 2.988 uA | fast_hot | wake | extracted core | met |
+| model_search_time | at most 10 % | none | typ | model | | not built |
+| ctrl_bench, ctrl_checks, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | none | | ctrl_bench, ctrl_flow | | not built |
+
+signoff's figure for the two offset rows is the mean plus three sigma of the
+40 samples. The low end, mean minus three sigma, is -40.3 mV, computed from
+the offsets that the same 40 runs printed; it is inside the 60 mV limit and
+outside the 30 mV stretch.
+
+Rows of the project's own:
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| function (errors) | 0 | 0 | typ, slow_cold, slow_hot, fast_hot, sf_cold | macro | met on the schematic |
-| flags_checked | at least 96 | 128 | every corner | macro | met on the schematic |
-| search_time | at most 3.0 ns | 2.92 ns / 2.83 ns | slow_cold / slow_hot | macro | met on the schematic |
-| search_time_typ (stretch) | at most 1.8 ns | 1.73 ns | typ | macro | met on the schematic |
-| ml_margin | at least 150 mV | 754 mV | slow_hot | macro | met on the schematic |
-| search_energy | at most 8 pJ | 4.75 pJ | typ | macro | met on the schematic |
-| latch_offset (3 sigma, 40 samples) | at most 60 mV | 32.1 mV | typ | offset | met on the schematic |
-| latch_offset_stretch | at most 30 mV | 32.1 mV | typ | offset | missed on the schematic |
-| wake_function (errors) | 0 | 0 | every corner | wake | met on the schematic |
-| wake_time | at most 10 ns | 7.57 ns / 8.08 ns | slow_cold / slow_hot | wake | met on the schematic |
-| sleep_current | at most 3 uA | 2.96 uA | fast_hot | wake | met on the schematic |
-| model_search_time | at most 10 % | none | typ | model | not built |
-| ctrl_bench, ctrl_checks, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | none | | ctrl_bench, ctrl_flow | not built |
+| search_time_fine (5 ps step) | at most 3.0 ns | 2.781 ns / 2.726 ns | slow_cold / slow_hot | search | met |
+| flag_lead | at least 0.2 ns | 0.190 ns at fast_hot, 0.25 to 0.39 ns elsewhere | every corner | macro | missed, listed |
+| latch_offset_systematic (lm_mlsense) | -15 to 15 mV | -3.0 to 2.5 mV | typ, slow_cold, slow_hot, fast_hot | offset, drawn cell | met |
+| replica_fall (lm_senseclk) | at most 1.0 ns | 0.553 ns | slow_cold (worst) | senseclk, drawn cell | met |
 
-The sleep current meets its limit by 1.4 %. The flags lead valid by 0.15 ns
-at fast_hot, short of the 0.2 ns that the design review asks for. Both are
-discussed in ``doc/design_notes.rst``.
+Both drawn cells pass the kit's DRC deck and LVS (lm_mlsense 287 um2,
+lm_senseclk 72 um2), the geometry measurement finds all seven matched pairs of
+the latch equal, and the project's own check of LU.b and the wide-line spacing
+rules finds nothing. The search time keeps 5 % to the limit, short of the
+10 % that the design review asks for, and the flags lead valid by 0.19 ns at
+fast_hot. Both are discussed in ``doc/design_notes.rst``.
 
 The open items, each with its reason, are listed in ``signoff/pending``.
 
@@ -66,10 +87,17 @@ whole-macro bench at the typical corner:
 
     make macro-typ
 
-Run the tests (pytest, the check that generated files are current, and
-`signoff run` on the configuration):
+Run the tests (pytest, the check that generated files are current, the
+geometry and kit-rule checks of the drawn core, and `signoff run` on every
+configuration in ``signoff/``):
 
     make test
+
+Longer runs, outside CI, whose results are recorded in the design notes:
+
+    make search-step        # the search deck at the 100 ps and 5 ps steps, slow_cold and slow_hot
+    make crossings          # each block's shortest bench at the crossings of the ranges
+    make sweep-ctrl-power   # controller power sequencing sweeps
 
 CI runs `.ci/run`, which installs what is missing, builds from source, runs
 `make test` and prints ``signoff/pending``.
@@ -94,12 +122,13 @@ Layout of the repository
 | Folder | Content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block |
+| layout/ | the gdstk script of the sensing core and its list of matched pairs |
 | macro/ | the top (hand-written) and lm_array (typed out by tools/gen_array.py) |
 | rtl/, syn/ | the controller in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks, their stimulus (generated by lm/stimulus.py) and post scripts |
-| lm/ | patterns, stimulus writer and measurements |
+| lm/ | patterns, stimulus writer, measurements, geometry measurement and kit-rule check |
 | sizing/ | gm/ID, leakage and inverter delay tables and their generator |
-| tools/ | array generator and controller netlist writer |
+| tools/ | array generator, controller netlist writer, crossings runner and plot scripts |
 | tests/ | pytest tests, with inputs written here in tests/cases/ |
 | doc/ | datasheet, design review, design notes and sizing notes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
