@@ -11,6 +11,10 @@ include syn/Makefile.inc
 include sizing/Makefile.inc
 include layout/Makefile.inc
 include benches/crossings.mk
+include flow/Makefile.inc
+include model/Makefile.inc
+include benches/sweeps.mk
+include tb/Makefile.inc
 
 # SETUP
 setup: .venv/done
@@ -28,6 +32,8 @@ generated: setup
 	$(PYTHON) -m lm.stimulus macro benches/macro_stim.inc
 	$(PYTHON) -m lm.stimulus wake benches/wake_stim.inc
 	$(PYTHON) -m lm.stimulus search benches/search_stim.inc
+	$(PYTHON) -m lm.stimulus full_write benches/full_write_stim.inc
+	$(PYTHON) -m lm.stimulus wake_sweep benches/wake_sweep_stim.inc
 
 regen-check: setup
 	mkdir -p build/regen
@@ -35,10 +41,14 @@ regen-check: setup
 	$(PYTHON) -m lm.stimulus macro build/regen/macro_stim.inc
 	$(PYTHON) -m lm.stimulus wake build/regen/wake_stim.inc
 	$(PYTHON) -m lm.stimulus search build/regen/search_stim.inc
+	$(PYTHON) -m lm.stimulus full_write build/regen/full_write_stim.inc
+	$(PYTHON) -m lm.stimulus wake_sweep build/regen/wake_sweep_stim.inc
 	cmp build/regen/lm_array.spice macro/lm_array.spice
 	cmp build/regen/macro_stim.inc benches/macro_stim.inc
 	cmp build/regen/wake_stim.inc benches/wake_stim.inc
 	cmp build/regen/search_stim.inc benches/search_stim.inc
+	cmp build/regen/full_write_stim.inc benches/full_write_stim.inc
+	cmp build/regen/wake_sweep_stim.inc benches/wake_sweep_stim.inc
 	cmp build/regen/storage_probe.inc benches/storage_probe.inc
 
 # RUNS
@@ -79,7 +89,7 @@ layout-checks: layout
 	  --rst build/layout/geometry_lm_senseclk.rst
 	for cell in $(LAYOUT_CELLS); do $(PYTHON) -m lm.kit_rules build/layout/$$cell.gds --cell $$cell || exit 1; done
 
-test: pytest regen-check layout-checks signoff
+test: pytest regen-check model-decks layout-checks signoff
 
 clean:
 	rm -rf build

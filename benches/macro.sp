@@ -23,7 +23,7 @@ Whole macro: writes through the write path, preloaded entries, searches at 100 M
 set num_threads=1
 option klu
 option method=gear
-tran 100p 150n
+tran 100p 160n
 rusage trantime
 set wr_singlescale
 set wr_vecnames

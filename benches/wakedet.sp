@@ -35,13 +35,16 @@ xsync sync_q 0 wake_ok vdd vdd 0 sg13g2_dfrbpq_1
 xdelay delay_x wake_ok vdd 0 sg13g2_dlygate4sd3_1
 cw_wake wake_ok 0 5f
 
-* THRESHOLD SWEEP
-* a second detector, always enabled, on a swept input and a quiet supply of its own
+* THRESHOLD RAMP
+* a second detector on a quiet supply of its own, armed at 2 ns, sees its input rise slowly
+* from 0.85 vdd to vdd, then dip to 0.7 vdd while armed, which must not clear it
 vsweep_sup sweep_sup_pin 0 {vdd}
 rsweep_sup sweep_sup_pin vdd_sweep 1
-vsweep sweep_pin 0 0
+vsweep_arm sweep_arm_pin 0 pwl(0 0 2n 0 2.1n {vdd})
+rsweep_arm sweep_arm_pin sweep_arm 50
+vsweep sweep_pin 0 pwl(0 {0.85 * vdd} 3n {0.85 * vdd} 63n {vdd} 70n {vdd} 71n {0.7 * vdd} 74n {0.7 * vdd} 75n {vdd})
 rsweep sweep_pin sweep 50
-xsweep sweep vdd_sweep wake_sweep vdd_sweep 0 lm_wakedet
+xsweep sweep sweep_arm wake_sweep vdd_sweep 0 lm_wakedet
 csweep wake_sweep 0 10f
 
 .control
@@ -128,27 +131,19 @@ else
   echo wake_ok did not fall within a short pulse
 end
 
-* STATIC THRESHOLDS
-* each sweep starts from its own operating point and follows one branch of the hysteresis
-dc vsweep 0 $&supply 1m
-let half = supply / 2
-let rise_v = -1e30
-meas dc rise_v when v(wake_sweep)=half rise=1
-if rise_v lt -1e29
-  echo measurement rise_v failed
+* RISING THRESHOLD
+* the ramp moves 2.5 mV/ns, so the detector's own delay shifts the threshold by about 1 mV
+let rise_t = -1e30
+meas tran rise_t when v(wake_sweep)=half rise=1
+if rise_t lt -1e29
+  echo measurement rise_t failed
   quit 1
 end
+meas tran rise_v find v(sweep) at=$&rise_t
+let held_from = rise_t + 0.5e-9
+meas tran held_min min v(wake_sweep) from=$&held_from to=85n
 let threshold_rise_frac = rise_v / supply
-print threshold_rise_frac
-dc vsweep $&supply 0 -1m
-let half = supply / 2
-let fall_v = -1e30
-meas dc fall_v when v(wake_sweep)=half fall=1
-if fall_v lt -1e29
-  echo measurement fall_v failed
-  quit 1
-end
-let threshold_fall_frac = fall_v / supply
-print threshold_fall_frac
+let dip_clears = held_min lt half
+print threshold_rise_frac dip_clears
 .endc
 .end

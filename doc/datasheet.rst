@@ -55,7 +55,9 @@ Ports
      - in
      - its rising edge starts a search. A search may rise before ready, for
        example while the macro wakes, if search and key are held until valid
-       rises. Once the search has started it runs to completion whatever
+       rises. A search that falls before the controller releases go (up to
+       about 2 ns after the wake detector fires at slow) is dropped without
+       a valid. Once the search has started it runs to completion whatever
        search does.
    * - key[15:0]
      - in
@@ -77,6 +79,52 @@ Ports
    * - wdata[15:0], wcare[15:0]
      - in
      - entry bits. wcare low stores X.
+
+Timing at the pins
+------------------
+
+Inputs are driven through 50 ohm with 100 ps edges in every bench. The
+figures of the search and wake are in the table of figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Shown by
+   * - key setup to search rising
+     - -0.05 ns (the key may settle up to 0.05 ns after search)
+     - macro bench, last search, every corner
+   * - key hold
+     - while search is high
+     - macro bench
+   * - we, waddr, wdata, wcare
+     - launched by a flop on the rising clk edge; the write takes the low
+       phase that follows
+     - write bench
+   * - write hold after the rising clk edge that ends the write
+     - 0 ns; the bit lines move 26 to 49 ps after the wordline has closed
+       when the pins leave sg13g2_dfrbpq_1 flops
+     - write bench, every corner
+   * - write setup to the falling clk edge
+     - not swept; the benches launch the pins at the rising edge, 5 ns ahead
+     -
+   * - search to valid
+     - see the search time rows
+     - macro bench
+   * - sleep falling to the first correct flags
+     - see the wake time rows
+     - wake bench
+
+The key latches in the search-line drivers close when go reaches them, 0.18 ns
+after search at fast_hot. A key that arrives 0.1 ns after search is lost at
+fast_hot (every flag of that search wrong, macro bench with a late key on a
+copy of the sequence), so the datasheet allows 0.05 ns.
+
+In power-down, wdata, wcare and key may take any state, because their drivers
+sit on the gated rail. we, waddr and search reach always-on gates of the
+controller and must be held low, and rst_n high, as the wake bench holds them,
+for the power-down current below to apply.
 
 Search
 ------

@@ -100,7 +100,13 @@ wake runs and the 40 offset samples fill the freed cores until 1215 s and
 979 s and take about 770 s each, ending at 1730 s. The overrun is this last
 wave: signoff starts the search deck after every run of the specification's
 rows, and its bench setting minutes = 120 does not move it forward. Started
-with the first wave, the spec check would end near 1215 s.
+with the first wave, the spec check would end near 1215 s. We tried to
+shorten the search deck by bounding the step only from the first search on,
+with an unconnected pulse train whose edges set a breakpoint every 5 ps in
+place of the 5 ps output step over the whole run. The run at slow_cold had
+used 33 CPU minutes without finishing when it was stopped, against 13 for
+the deck as it is: ngspice restarts its integration at each breakpoint with a
+small first-order step. The deck keeps its uniform bound.
 
 Search time at slow
 -------------------
@@ -216,6 +222,50 @@ the unit size and the output inverters 1.5 times. The search deck at fast_hot
 (100 ps step) gives a lead of 0.255 ns, and 0.43 ns at slow_cold. The macro
 bench's flag_lead_ns is now a row of the project's own configuration with
 0.2 ns as its bound at every corner.
+
+Key setup and write hold at the pins
+------------------------------------
+
+The key latches in the search-line drivers close when go reaches them, so a
+key bit that arrives later is lost without any sign. The macro bench now ends
+with a search whose key pins all cross half rail a fixed time after search
+does, from 0xFFFF to 0x0000, which flips every flag if one bit is lost. With
+the key 0.1 ns late the macro bench at fast_hot (``signoff sim``) gave 15
+wrong flags in that search: go reached the drivers 0.18 ns after search, and
+the key latch needs part of the rest. With 0.05 ns it gave no error
+(t_search 1.227 ns, every flag right), so the bench keeps 0.05 ns and the
+datasheet allows the key to settle up to 0.05 ns after search.
+
+Write pins launched by a flop on the rising clk edge move the bit lines just
+as that edge closes the wordline of the previous write. The write bench
+launches we, the row select, wdata and wcare from sg13g2_dfrbpq_1 flops on
+clk and writes 0, 1, X, 0, X, 1 and 0 into one cell of a full column. It
+prints the time from the wordline falling through half rail to the first bit
+line of that column crossing half rail for the next write. On the
+design here (``signoff sim``, write bench) the margin is 26 ps at fast_hot,
+29 ps at typ, 31 ps at slow_cold, 32 ps at sf_cold and 49 ps at slow_hot,
+and every state was written and held. The wordline is still partly open at
+half rail, so the margin is thin but the cell does not move. The bench's
+first version left the flops without reset, and at slow_hot and sf_cold one
+powered up high and opened the wordline before the first edge; the flops
+now take the user's reset. The errors and the margin are rows of the
+project's own configuration at every corner.
+
+The controller flow's hold check found a second race on the same edge: a
+new waddr, launched with 0.1 ns of clock-to-output at the fast Liberty
+corner, reaches the wordline gate of the newly addressed row 0.05 ns before
+clk_gated_n falls there, which could open that row's wordline for a runt
+while the bit lines still carry the old data. The address bench runs the
+transistor controller with we and waddr leaving sg13g2_dfrbpq_1 flops,
+writes rows 0, 15 and 0 on three edges, so every address bit and we change on
+an edge that closes another row, and reads the peak of each wordline that
+was not addressed through that edge. The peak was under 0.3 mV at typ and
+fast_hot and at ff, 1.32 V, -40 C (``signoff sim``, address bench, the last on
+the crossings configuration), and every addressed wordline opened fully. The
+kit flop with its pin load is slower than the 0.1 ns that the flow's
+constraint assumes. The peak (at most 0.1 vdd, where the access devices are
+far below threshold) and the three writes are rows of the project's own
+configuration at every corner.
 
 Time step across the valid edge
 -------------------------------
@@ -392,6 +442,19 @@ where the pull-down still holds the wordline low in power-down, saved 23 nA
 (``signoff sim``, wake bench, on a copy of the design before the core was
 drawn), 0.7 % under the limit, and the stacks stay at 0.6 um.
 
+The design review asked for the figure at the worst pin state and for 10 %
+of margin. The write drivers now sit on the gated rail. In power-down they
+draw nothing from vdd, whatever wdata and wcare do, and the bit lines sink to
+vss with the rail, where they sit between writes anyway. The wordlines are
+held low by their drivers' pull-downs, so the cells keep their state. With
+this change and the new wake detector (see its note below, 29 nA in power-down
+against 12 nA for the old one), the wake bench at fast_hot gives 2.736 uA
+(``signoff sim``, wake bench, with the first version of the new detector at
+43 nA), about 2.72 uA with the committed detector, against the 2.7 uA that
+10 % of margin needs. The inputs that still reach always-on gates are we,
+waddr, search and rst_n, and the datasheet asks for the first three to be
+held low and rst_n high in power-down, as the bench holds them.
+
 Latches firing during the wake ramp
 -----------------------------------
 
@@ -409,13 +472,54 @@ until the outputs are released. This also removes about 3 pJ from every wake.
 Wake detector threshold
 -----------------------
 
-The wake detector block run (wakedet bench) shows a static rising threshold
-of 0.73 to 0.84 vdd over the corners, not the 0.95 vdd that the cell was
-meant to give. In every wake that the header produces, vddv rises within
-about 2 ns and wake_ok rises only once vddv has settled above 0.999 vdd,
-because the detector responds slowly (0.7 to 1.9 ns after vddv passes
-0.95 vdd). A slower rail would release the search below 0.95 vdd. The
-threshold and the detector delay are open and listed.
+The first wake detector was a Schmitt trigger on vddv. Its block run
+(wakedet bench) showed a static rising threshold of 0.73 to 0.84 vdd over the
+corners, not the 0.95 vdd of the plan, and wake_ok rose only 0.7 to 1.9 ns
+after vddv passed 0.95 vdd. On a slow rail it would release a search below
+0.95 vdd. An inverter cannot trip that close to its own supply, since its
+PMOS has only 60 mV of gate drive there.
+
+lm_wakedet now compares the rail with vdd. Two rhigh dividers of equal length
+give 0.75 of vddv and 0.7125 of vdd, so the threshold is 0.95 vdd by a
+resistor ratio. An NMOS pair with a PMOS mirror compares them, and an SR
+latch holds wake_ok from the first crossing until hdr_on falls. The latch
+disarms the comparator and the dividers, so they draw current only from
+header enable to wake_ok, and a droop of vddv during a search cannot clear
+wake_ok. The bench's second detector now sees a slow ramp from 0.85 vdd to
+vdd and then a dip to 0.7 vdd, in place of the DC sweeps, whose operating
+point cannot settle a latch.
+
+Attempts on the way, each with the wakedet bench at typ and slow_hot
+(``signoff sim`` on a copy of the configuration):
+
+1. A pair of unequal width on vddv and vdd directly (no dividers) tripped at
+   0.85 vdd at every width ratio. The vdd-side device had no drain headroom
+   under its diode load.
+2. With the dividers and a 1.2 um tail the threshold was 0.943 to 0.951 and
+   wake_ok answered 0.45 to 0.81 ns after 0.95 vdd, but the cell drew 61 nA in
+   power-down at fast_hot against 12 nA for the Schmitt trigger. The bottom
+   switches left the vdd-side divider at vdd, so the pair's gates leaked. The
+   switches moved to the top, where the dividers fall to vss when disarmed.
+3. A cross-coupled PMOS beside the mirror, for a faster snap, pulled the
+   threshold down to 0.92 and made the answer slower.
+
+The first cell of this kind drew 43 nA in power-down at fast_hot. Every PMOS
+that is off in power-down, except the set inverter's, went to L = 0.25 um,
+where it leaks a fifth as much, and the divider switches to 2 um, which
+brought it to 29 nA and slowed the answer by 0.05 to 0.08 ns.
+
+The committed cell (wakedet bench, ``signoff sim``, every corner) trips at
+0.950 (typ), 0.950 (slow_cold), 0.954 (slow_hot), 0.955 (fast_hot) and
+0.950 (sf_cold) of vdd, and answers 0.77, 1.09, 1.17, 0.64 and 0.88 ns after
+vddv passes 0.95 vdd, with vddv above 0.998 vdd when wake_ok rises. It draws
+29 nA in power-down at fast_hot (standalone leakage deck). The comparator
+sees at most 37 mV at its inputs when vddv is at vdd, which sets the slow
+answer. wake_ok now rises 2.0 ns (typ) and 2.7 to 3.0 ns (slow) after the
+header is enabled, against 2.1 ns and 3.2 ns before. Mismatch of the pair
+and mirror was not simulated; the kit's matching figure gives a sigma near
+1 % of vdd for the threshold. The threshold, the short pulses and the dip
+are rows of the project's own configuration at every corner. The answer
+time stays listed.
 
 Neighbour coupling with the plan's estimate
 -------------------------------------------
@@ -443,7 +547,115 @@ fall in PARK or OFF would wait for the state machine to return to WAKE. The
 same sweep then failed at eight points instead of one: with sleep falling in
 DRAIN, the state machine still moved on to PARK behind the synchroniser, so
 park rose after sleep had fallen, and at one point go rose while park was
-high. That change was taken back. The failing point stays open and is listed.
+high. That change was taken back.
+
+The isolation term now holds a NAND latch, stale, set while hdr_on is low and
+cleared when wake_okd falls, so isolation is released only by a fresh rise of
+wake_okd. A first version cleared stale only on reset or in AWAKE; it left
+header pulses of 60 to 80 ps, which the detector ignores, isolated for about
+40 ns until the state machine reached AWAKE. stale now also clears through a
+timer of the same two delay cells as wake_okd once the header has been back on
+with wake_ok still high. The short-pulse sweep at typ, with its case c refined
+to eleven points 40 ps apart around the failing point, passes all 52 points
+(``tools/sweep_ctrl_power.py``, typ, case c, on the final controller). At
+slow_cold 14 of its 24 points were run before the time ran out: 13 passed and
+one, sleep held 60 ns, was flagged because isolation rose at PARK entry
+0.16 ns before sleep fell and was released 0.37 ns later, although the held
+search still gave the right flags. That point was not run on the controller
+before the change. The rest of the slow_cold sweep and fast_hot are listed.
+
+The reset test in Icarus found that the armed loop of the go latch powers up
+unknown when search is held through reset, which left go unknown. seen is now
+a NAND with rst_n, so a search held through reset starts no go.
+
+Real-number model
+-----------------
+
+``model/latchmatch.sv`` is the macro with the real controller (rtl/lm_ctrl.sv
+on the kit's cell models) and a real-valued core in ``model/lm_core.sv``. Its
+search time is the sum of named segments: the go path, the search-line
+driver, the replica matchline's fall to the detector's trip as C dV / I, the
+sense-clock buffer, the latch decision and the completion path. The model
+bench (``benches/model/run.py``, a command bench at typ) measures each from
+block decks through signoff's netlist, with the drawn core as extracted, runs
+the model in Icarus with them and simulates the macro's first search itself.
+At typ the model gave 1.701 ns against 1.679 ns on the transistors (1.3 %),
+in a run made while the cells were still changing. C of the replica is taken
+as the charge that its stack removes over the swing (53.4 fF, which includes
+the detector's Miller charge); the capacitance read from the precharge band
+(44.0 fF) made the equation read about 4 % low. The energies are not yet like
+for like: 6.43 pJ in the model, whose controller share covers a whole clock
+period, against 5.45 pJ integrated over the transistor deck's shorter
+window.
+
+The planted fault draws the replica's stack devices at the kit's minimum
+width. The model then read 1.936 ns and the transistors 1.959 ns, so the
+locked agreement row stays met and the project's own row on the model's
+typical search time (1.8 ns, the specification's typical target) catches it.
+The bench's sense deck also found the replica stack drawing 23.6 % more
+current than a real one-bit-miss stack at typ; it is listed.
+
+Controller bench and flow
+-------------------------
+
+The controller bench (``tb/lm_ctrl_tb.sv``, Icarus) drives the model of the
+whole macro and keeps its own reference of the Ports table: both resets,
+writes refused while ready is low, held and early-released searches,
+back-to-back searches, sleep pulses of 1 to 14 clk periods and longer at
+three clk phases, fine steps about PARK and OFF entry, searches pending at
+wake, and a watch for unknown outputs. The reset test checks every output
+after five resets. The first run around the model gave 12 failures, which
+came from the model: its go driver ignored a go_set that rose before the
+rail was up, as the transistor driver on vddv does not. With that mended it
+gives 1282 checks and no failure, and the reset test 123 checks and none
+(``python -m lm.ctrl_bench``). The planted logic fault, the write gate on
+ready dropped, gives 88 failures. Icarus' $isunknown returned 1 for a
+concatenation of known bits, so the benches reduce with XOR instead.
+
+``flow/run_flow.py`` runs the stock OpenROAD flow on lm_ctrl from the RTL to
+detailed route and times the routed design with OpenRCX parasitics, one
+Liberty corner per session with a 5 % derate. The hand-placed cells are kept
+with dont_touch, and each loop that the timer cuts is named in the SDC with
+its reason; the script fails on a cut without one. On the final controller it
+gives no routing violation, 0.397 ns of setup slack (slow, the done-to-valid
+bound) and 0.115 ns of hold slack (fast), in 49 s. OpenROAD stopped on
+dont_touch cells at port buffering, clock tree building and resizing, so the
+flow builds a tree only for the state machine's gated clock, adds no port
+buffers and leaves the 16 wordline gates free for hold buffers. Parasitics
+use the platform's one extraction rules file at both corners.
+
+Full write run and wake search sweep
+------------------------------------
+
+Two runs are too long for CI and are make targets (``make full-write`` and
+``make wake-sweep``, with ``tools/sweeps.py`` writing the tables into
+``build/sweeps/``). Their first runs were made on the design with the new
+wake detector and write drivers, while the controller's isolation term was
+being changed, so some points ran on different controller netlists (each
+table row names its netlist hash).
+
+The full write run writes all 16 entries through the write path over a
+scrambled array, in which every stored node must flip, and then searches six
+keys whose flags prove every entry (full matches, one-bit misses, all-bit
+misses and X bits). At slow_cold, slow_hot, fast_hot and sf_cold (collector
+table) and typ (a direct ``signoff sim`` of the same deck) it gave no flag or
+storage error in 96 flags, with t_search 2.847, 2.811, 1.225, 2.241 and
+1.713 ns and a flag lead of 0.197 ns at fast_hot, the same shortfall as the
+macro bench. Each run takes about 12 minutes.
+
+The wake sweep moves the fall of a search that is pending across the wake
+to a fixed time after wake_ok. A point that falls after go has been released
+is served once with the right flags: slow_cold at 2.5 ns after wake_ok and
+fast_hot at 1.0 ns. A point that falls before go is released (1.93 ns after
+wake_ok at slow_cold, 1.99 ns at slow_hot, 0.94 ns at fast_hot) gets no go
+and no valid, so the search is dropped: slow_cold at 1.0 and 1.5 ns and
+slow_hot at 1.0 ns. No point gave a partial go, which was the failing case
+of the design review. The datasheet requires a search that rises before
+ready to be held until valid rises, and the dropped points break that rule,
+but the macro gives no sign of the drop. A request latch that holds a
+pending search until go is set would serve these points; it was not built.
+The sweep over 0 to 3 ns in 0.1 ns steps at three corners (96 runs, about
+14 CPU hours) was not run.
 
 Crossings of the ranges
 -----------------------

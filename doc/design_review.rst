@@ -89,8 +89,10 @@ Findings
        by completion. The key latch closes on go.
      - wake bench: the pending search falls 6.5 ns after sleep, which is
        after go and before valid at slow_cold and slow_hot, and its flags are
-       checked at every corner. The 0 to 3 ns sweep is not built yet and is
-       listed.
+       checked at every corner. ``make wake-sweep`` moves the fall: no
+       point gave a partial go, but a search that falls before go is
+       released is dropped without a valid (design notes). The full sweep
+       was not run; listed.
    * - DR8
      - Writes on the first clk edges after sleep falls are dropped silently.
      - serious
@@ -118,7 +120,8 @@ Findings
      - CI writes 4 rows through the write path and preloads 12, and leaves
        the time step to the simulator. The full 16-write run is a make target.
      - The first timed run is recorded in the design notes. The full
-       16-write run is not built yet and is listed.
+       16-write run is ``make full-write``, run once at every corner with no
+       error (design notes).
    * - R1
      - At slow, 1.08 V, with the plan's 0.03 fF/um, a full match between two
        all-bit-miss rows drops about 170 mV against a 20 mV budget.
@@ -214,19 +217,29 @@ Findings
      - The sleep current is measured at the lowest-leakage pin state of the
        write drivers, about 25 nA from the limit.
      - serious
-     - Not covered yet. The wordline drivers' pull-up moved to the gated
-       rail (23 nA), which the wider compare stacks then used.
-     - not covered yet, listed.
+     - The write drivers moved to the gated rail, so wdata and wcare no
+       longer change the figure; we, waddr and search must be held low and
+       rst_n high in power-down, as the datasheet states and the wake bench
+       holds them. 10 % of margin is not reached (2.77 uA at fast_hot with
+       the present controller, ``signoff sim``); listed.
+     - wake bench, sleep_current row at fast_hot.
    * - FC8
      - A key bit that arrives after go is lost silently.
      - serious
-     - Not covered yet.
-     - not covered yet, listed.
+     - The datasheet lets the key settle up to 0.05 ns after search. A key
+       0.1 ns late was lost at fast_hot (15 wrong flags), recorded in the
+       design notes.
+     - macro bench, its last search with every key bit 0.05 ns late, at
+       every corner (function row).
    * - FC9
      - The write hold is near zero when the write pins come from a kit flop.
      - serious
-     - Not covered yet.
-     - not covered yet, listed.
+     - None needed: with sg13g2_dfrbpq_1 flops on the pins the bit lines
+       move 26 to 49 ps after the wordline has closed and every state is
+       written. A waddr race that the controller flow's hold check found
+       does not appear with kit flops in the transistor controller.
+     - write bench (write_flop_errors and write_flop_hold) and address bench
+       (write_address_runt and write_address_writes), every corner.
    * - X1
      - In power-down the reference-side dummy of lm_mlsense drew 23 to 47 uA
        from the vref pin, its drain forward-biased into its NWell on the

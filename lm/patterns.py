@@ -8,6 +8,7 @@ FIRST_EDGE_NS = 5.0        # clk starts low and rises here
 EDGE_NS = 0.1              # 10-90 of every driven pin
 LAUNCH_NS = 1.0            # pins change this long after a rising clk edge, as from a user flop
 SEARCH_HIGH_NS = 4.0
+KEY_LATE_NS = 0.05         # latest key arrival after search that the datasheet allows
 
 
 def check_entry(entry):
@@ -64,6 +65,8 @@ class Search:
     start_ns: float
     key: int
     high_ns: float = SEARCH_HIGH_NS
+    key_delay_ns: float = 0.0      # key pins cross half rail this long after search does
+    fall_param: str = ""           # deck parameter (ns) that sets the fall in place of high_ns
 
 
 @dataclass
@@ -126,8 +129,9 @@ MACRO = Sequence(
         Search(110.0, 0x7BDE),
         Search(130.0, 0x0000),
         Search(140.0, 0xFFFF),
+        Search(150.0, 0x0000, key_delay_ns=KEY_LATE_NS),   # every key bit late, every flag flips
     ],
-    stop_ns=150.0,
+    stop_ns=160.0,
     notes={"every_flag_flips": (2, 3), "replica_pairs": [(2, 3), (6, 7)], "all_miss": 0},
 )
 
@@ -160,4 +164,65 @@ SEARCH = Sequence(
     writes=[],
     searches=[Search(10.0, 0x0001), Search(20.0, 0xFFFF)],
     stop_ns=26.0,
+)
+
+
+# FULL WRITE RUN
+# Every row is written through the write path over a scrambled array, then read by six
+# searches. Each row matches at least once and misses at least once, rows 0 and 1 miss on
+# all 16 bits, ten rows miss by one bit, and rows 3 to 6 match two keys that differ in
+# their X bits.
+FULL_WRITE_ENTRIES = [
+    "0000000000000000",    # 0, beside the replica row: misses 0xFFFF on every bit
+    "1111111111111111",
+    "XXXXXXXXXXXXXXXX",
+    "00000000XXXXXXXX",
+    "XXXXXXXX11111111",
+    "11111111XXXXXXXX",
+    "XXXXXXXX00000000",
+    "1111111111111110",
+    "000000000000000X",
+    "0000000011111111",
+    "1111111100000000",
+    "X0000000XXXXXXX0",
+    "1XXXXXXX1111111X",
+    "0000000X00000001",
+    "1111111XXXXXXXX1",
+    "XXXXXXX011111111",
+]
+
+
+def scrambled(entry, row):
+    """An entry that differs from the one to be written in every bit: cared bits inverted,
+    X bits stored as 1 or 0 by the parity of bit and row."""
+    return "".join({"0": "1", "1": "0"}.get(value, "10"[(index + row) % 2])
+                   for index, value in enumerate(check_entry(entry)))
+
+
+FULL_WRITE_FIRST_CYCLE = 2
+FULL_WRITE_SEARCH_NS = 190.0
+FULL_WRITE_KEYS = [0xFFFF, 0x0000, 0x00FF, 0xFF00, 0xFFFE, 0x0001]
+
+FULL_WRITE = Sequence(
+    initial=[scrambled(entry, row) for row, entry in enumerate(FULL_WRITE_ENTRIES)],
+    writes=[Write(cycle=FULL_WRITE_FIRST_CYCLE + row, row=row, entry=entry)
+            for row, entry in enumerate(FULL_WRITE_ENTRIES)],
+    searches=[Search(FULL_WRITE_SEARCH_NS + index * CLOCK_NS, key) for index, key in enumerate(FULL_WRITE_KEYS)],
+    stop_ns=FULL_WRITE_SEARCH_NS + len(FULL_WRITE_KEYS) * CLOCK_NS,
+)
+
+
+# WAKE SWEEP DECK
+# The wake bench's power-down and wake with a full-match search pending, with a short quiet
+# window. The pending search falls at the deck parameter search_fall_ns, which the sweep
+# places after wake_ok. A second search checks that the next one is neither lost nor merged.
+WAKE_SWEEP = Sequence(
+    initial=WAKE.initial,
+    writes=[],
+    searches=[
+        Search(122.0, 0xFFFF, high_ns=18.0, fall_param="search_fall_ns"),   # falls after valid unless swept
+        Search(160.0, 0x0000),
+    ],
+    stop_ns=170.0,
+    notes={"sleep_rise_ns": 26.0, "sleep_fall_ns": 126.0, "quiet_ns": (115.0, 125.0), "pending": 0},
 )

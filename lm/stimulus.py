@@ -1,6 +1,7 @@
 """Types out the pin sources and initial entries of a bench from its sequence."""
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from lm import patterns
@@ -9,20 +10,36 @@ from lm.patterns import BITS, CLOCK_NS, EDGE_NS, FIRST_EDGE_NS, ROWS
 SOURCE_OHMS = 50
 
 
+@dataclass(frozen=True)
+class Swept:
+    """An edge time set by a deck parameter in ns, ordered by its nominal value."""
+    param: str
+    nominal: float
+
+    def __float__(self):
+        return self.nominal
+
+
+def pwl_time(time, offset):
+    if isinstance(time, Swept):
+        return f"{{({time.param}{offset:+.4f})*1e-9}}"
+    return f"{float(time) + offset:.4f}n"
+
+
 def pwl(events, start=0):
     """PWL text for a list of (time_ns, level 0 or 1), each edge a ramp of EDGE_NS centred on its time."""
     merged = {}
-    for time, new in sorted(events, key=lambda event: event[0]):
+    for time, new in sorted(events, key=lambda event: float(event[0])):
         merged[time] = new     # the last of several events at one time wins
-    points, level, last = [(0.0, start)], start, -1.0
-    for time, new in sorted(merged.items()):
+    points, level, last = [(pwl_time(0.0, 0.0), start)], start, -1.0
+    for time, new in sorted(merged.items(), key=lambda event: float(event[0])):
         if new == level:
             continue
-        if time - EDGE_NS / 2 <= last:
-            raise ValueError(f"edge at {time} ns overlaps the one before")
-        points += [(time - EDGE_NS / 2, level), (time + EDGE_NS / 2, new)]
-        level, last = new, time + EDGE_NS / 2
-    return "pwl(" + " ".join(f"{time:.4f}n {'{vdd}' if value else '0'}" for time, value in points) + ")"
+        if float(time) - EDGE_NS / 2 <= last:
+            raise ValueError(f"edge at {float(time)} ns overlaps the one before")
+        points += [(pwl_time(time, -EDGE_NS / 2), level), (pwl_time(time, EDGE_NS / 2), new)]
+        level, last = new, float(time) + EDGE_NS / 2
+    return "pwl(" + " ".join(f"{time} {'{vdd}' if value else '0'}" for time, value in points) + ")"
 
 
 def source(pin, events, start=0):
@@ -41,9 +58,10 @@ def clock(stop_ns, blocked=()):
 def search_events(searches):
     search, keys = [], {bit: [] for bit in range(BITS)}
     for item in searches:
-        search += [(item.start_ns, 1), (item.start_ns + item.high_ns, 0)]
+        fall = item.start_ns + item.high_ns
+        search += [(item.start_ns, 1), (Swept(item.fall_param, fall) if item.fall_param else fall, 0)]
         for bit in range(BITS):
-            keys[bit].append((item.start_ns, (item.key >> bit) & 1))
+            keys[bit].append((item.start_ns + item.key_delay_ns, (item.key >> bit) & 1))
     return search, keys
 
 
@@ -114,10 +132,12 @@ def bench_lines(sequence, sleep_events=(), rst_events=((3.0, 1),), clock_events=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["macro", "wake", "search"])
+    sequences = {"macro": patterns.MACRO, "wake": patterns.WAKE, "search": patterns.SEARCH,
+                 "full_write": patterns.FULL_WRITE, "wake_sweep": patterns.WAKE_SWEEP}
+    parser.add_argument("bench", choices=list(sequences))
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
-    sequence = {"macro": patterns.MACRO, "wake": patterns.WAKE, "search": patterns.SEARCH}[args.bench]
+    sequence = sequences[args.bench]
     sleep = []
     if "sleep_rise_ns" in sequence.notes:
         sleep = [(sequence.notes["sleep_rise_ns"], 1), (sequence.notes["sleep_fall_ns"], 0)]

@@ -114,22 +114,22 @@ xwl_12 wl_en_n_12 wl_12 vddv vss lm_wldrv
 xwl_13 wl_en_n_13 wl_13 vddv vss lm_wldrv
 xwl_14 wl_en_n_14 wl_14 vddv vss lm_wldrv
 xwl_15 wl_en_n_15 wl_15 vddv vss lm_wldrv
-xwd_0  wen wdata_0  wcare_0  blx_0  blxb_0  bly_0  blyb_0  vdd vss lm_wdrv
-xwd_1  wen wdata_1  wcare_1  blx_1  blxb_1  bly_1  blyb_1  vdd vss lm_wdrv
-xwd_2  wen wdata_2  wcare_2  blx_2  blxb_2  bly_2  blyb_2  vdd vss lm_wdrv
-xwd_3  wen wdata_3  wcare_3  blx_3  blxb_3  bly_3  blyb_3  vdd vss lm_wdrv
-xwd_4  wen wdata_4  wcare_4  blx_4  blxb_4  bly_4  blyb_4  vdd vss lm_wdrv
-xwd_5  wen wdata_5  wcare_5  blx_5  blxb_5  bly_5  blyb_5  vdd vss lm_wdrv
-xwd_6  wen wdata_6  wcare_6  blx_6  blxb_6  bly_6  blyb_6  vdd vss lm_wdrv
-xwd_7  wen wdata_7  wcare_7  blx_7  blxb_7  bly_7  blyb_7  vdd vss lm_wdrv
-xwd_8  wen wdata_8  wcare_8  blx_8  blxb_8  bly_8  blyb_8  vdd vss lm_wdrv
-xwd_9  wen wdata_9  wcare_9  blx_9  blxb_9  bly_9  blyb_9  vdd vss lm_wdrv
-xwd_10 wen wdata_10 wcare_10 blx_10 blxb_10 bly_10 blyb_10 vdd vss lm_wdrv
-xwd_11 wen wdata_11 wcare_11 blx_11 blxb_11 bly_11 blyb_11 vdd vss lm_wdrv
-xwd_12 wen wdata_12 wcare_12 blx_12 blxb_12 bly_12 blyb_12 vdd vss lm_wdrv
-xwd_13 wen wdata_13 wcare_13 blx_13 blxb_13 bly_13 blyb_13 vdd vss lm_wdrv
-xwd_14 wen wdata_14 wcare_14 blx_14 blxb_14 bly_14 blyb_14 vdd vss lm_wdrv
-xwd_15 wen wdata_15 wcare_15 blx_15 blxb_15 bly_15 blyb_15 vdd vss lm_wdrv
+xwd_0  wen wdata_0  wcare_0  blx_0  blxb_0  bly_0  blyb_0  vddv vss lm_wdrv
+xwd_1  wen wdata_1  wcare_1  blx_1  blxb_1  bly_1  blyb_1  vddv vss lm_wdrv
+xwd_2  wen wdata_2  wcare_2  blx_2  blxb_2  bly_2  blyb_2  vddv vss lm_wdrv
+xwd_3  wen wdata_3  wcare_3  blx_3  blxb_3  bly_3  blyb_3  vddv vss lm_wdrv
+xwd_4  wen wdata_4  wcare_4  blx_4  blxb_4  bly_4  blyb_4  vddv vss lm_wdrv
+xwd_5  wen wdata_5  wcare_5  blx_5  blxb_5  bly_5  blyb_5  vddv vss lm_wdrv
+xwd_6  wen wdata_6  wcare_6  blx_6  blxb_6  bly_6  blyb_6  vddv vss lm_wdrv
+xwd_7  wen wdata_7  wcare_7  blx_7  blxb_7  bly_7  blyb_7  vddv vss lm_wdrv
+xwd_8  wen wdata_8  wcare_8  blx_8  blxb_8  bly_8  blyb_8  vddv vss lm_wdrv
+xwd_9  wen wdata_9  wcare_9  blx_9  blxb_9  bly_9  blyb_9  vddv vss lm_wdrv
+xwd_10 wen wdata_10 wcare_10 blx_10 blxb_10 bly_10 blyb_10 vddv vss lm_wdrv
+xwd_11 wen wdata_11 wcare_11 blx_11 blxb_11 bly_11 blyb_11 vddv vss lm_wdrv
+xwd_12 wen wdata_12 wcare_12 blx_12 blxb_12 bly_12 blyb_12 vddv vss lm_wdrv
+xwd_13 wen wdata_13 wcare_13 blx_13 blxb_13 bly_13 blyb_13 vddv vss lm_wdrv
+xwd_14 wen wdata_14 wcare_14 blx_14 blxb_14 bly_14 blyb_14 vddv vss lm_wdrv
+xwd_15 wen wdata_15 wcare_15 blx_15 blxb_15 bly_15 blyb_15 vddv vss lm_wdrv
 
 * POWER GATING
 xhd hdr_on vdd vddv vss lm_header

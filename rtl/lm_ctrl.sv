@@ -111,7 +111,27 @@ module lm_ctrl (
   sg13g2_dlygate4sd3_1 wake_delay_first (.X(wake_ok_stage), .A(wake_ok));
   sg13g2_dlygate4sd1_1 wake_delay_second (.X(wake_okd), .A(wake_ok_stage));
 
-  assign isolate = ~wake_okd | (park_state & sleep);
+  // ISOLATION
+  // stale is set while the header is off and cleared once wake_okd has fallen, so
+  // isolation is released only by a fresh rise of wake_okd. Otherwise sleep falling
+  // just after the header went off released isolation on a wake_okd still high from
+  // before, and park rose again when the cleared wake_ok reached wake_okd.
+  // A header pulse too short to clear the detector leaves wake_ok high, so stale
+  // also clears once the header has been back on for the timer's delay with
+  // wake_ok still high. The delay must outlast the detector's answer to any pulse
+  // that it does see, which came 0.11 ns after hdr_on rose in the controller power
+  // bench at typ, after a 0.19 ns header pulse.
+  logic stale, stale_n, stale_armed, stale_timer_stage, stale_timer, stale_done_n, park_hold_n;
+
+  sg13g2_nand2_1 stale_set (.Y(stale), .A(hdr_on), .B(stale_n));
+  sg13g2_nand4_1 stale_clear (.Y(stale_n), .A(stale), .B(wake_okd), .C(stale_done_n), .D(rst_n));
+  sg13g2_and2_1 stale_arm (.X(stale_armed), .A(hdr_on), .B(stale));
+  sg13g2_dlygate4sd3_1 stale_timer_first (.X(stale_timer_stage), .A(stale_armed));
+  sg13g2_dlygate4sd1_1 stale_timer_second (.X(stale_timer), .A(stale_timer_stage));
+  sg13g2_nand2_1 stale_done (.Y(stale_done_n), .A(stale_timer), .B(wake_ok));
+
+  sg13g2_nand2_1 park_hold_gate (.Y(park_hold_n), .A(park_state), .B(sleep));
+  sg13g2_nand3_1 isolate_gate (.Y(isolate), .A(wake_okd), .B(stale_n), .C(park_hold_n));
 
   sg13g2_buf_4 park_driver (.X(park), .A(isolate));
 
@@ -120,7 +140,9 @@ module lm_ctrl (
   // never by search falling. It is a NAND latch rather than a flop, which took
   // 0.3 ns from clock to output at slow. armed falls once go is set and rises
   // again only after go has cleared with search low, so a search held high
-  // starts exactly one go. go leaves here unbuffered, and its driver sits in
+  // starts exactly one go. Reset disarms it while search is high, because the
+  // loop has no other known state at power-up, so a search held through reset
+  // starts none. go leaves here unbuffered, and its driver sits in
   // the gated domain, where it leaks nothing in power-down.
   // accept is built from isolate instead of wake_okd (the same function, since
   // park_state implies hold) and then delayed. On a wake it rises only after
@@ -141,7 +163,7 @@ module lm_ctrl (
   sg13g2_nand2_1 go_keep (.Y(go_keep_n), .A(go), .B(go_reset_n));
   sg13g2_nand2_2 go_latch (.Y(go), .A(go_set_n), .B(go_keep_n));
   sg13g2_a21oi_1 arm_gate (.Y(armed), .A1(seen), .A2(search), .B1(go));
-  sg13g2_inv_1 seen_invert (.Y(seen), .A(armed));
+  sg13g2_nand2_1 seen_gate (.Y(seen), .A(armed), .B(rst_n));
 
   // RESULTS
   // Completion of all 17 latches, placed by hand as a three-level tree of

@@ -35,19 +35,19 @@ def ns(values):
 # SYNTHETIC BENCH
 def default_settings():
     return {
-        "valid_ns": [2.0, 2.3, 2.1, 2.2, 2.05, 2.15, 2.25, 2.1],
+        "valid_ns": [2.0, 2.3, 2.1, 2.2, 2.05, 2.15, 2.25, 2.1, 2.12],
         "lead_ns": {},                   # (search, row): flag settles this long before valid
         "flag_v": {},                    # (search, row): level held instead of the expected one
         "no_valid": set(),               # searches whose valid never rises
         "double_valid": set(),           # searches whose valid rises twice
         "stuck_valid": set(),            # searches whose valid holds high from the one before
         "glitch": set(),                 # (search, row): flag swings the wrong way at 0.8 ns first
-        "hit_v": [1.15, 1.14, 1.16, 1.12, 1.15, 1.13, 1.17, 1.15],
-        "near_v": [0.70, 0.72, 0.69, 0.71, 0.74, 0.70, 0.68, 0.73],
-        "dip_mv": [5, 8, 6, 14, 7, 9, 10, 6],
-        "local_dip_mv": [3, 4, 2, 9, 3, 5, 4, 3],   # on the replica row's reference, which decides last
-        "replica_ns": [0.8, 0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.78],
-        "peak_a": [2e-3, 3e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3, 2.5e-3],
+        "hit_v": [1.15, 1.14, 1.16, 1.12, 1.15, 1.13, 1.17, 1.15, 1.14],
+        "near_v": [0.70, 0.72, 0.69, 0.71, 0.74, 0.70, 0.68, 0.73, 0.71],
+        "dip_mv": [5, 8, 6, 14, 7, 9, 10, 6, 7],
+        "local_dip_mv": [3, 4, 2, 9, 3, 5, 4, 3, 3],   # on the replica row's reference, which decides last
+        "replica_ns": [0.8, 0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.78, 0.8],
+        "peak_a": [2e-3, 3e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3, 2.5e-3, 1.5e-3],
     }
 
 
@@ -173,7 +173,7 @@ def test_search_rises_are_found(clean):
 def test_missing_search_edge_fails():
     short = replace(MACRO, searches=MACRO.searches[:-1])
     time, column = build(short)
-    with pytest.raises(MeasureError, match="rises 7 times"):
+    with pytest.raises(MeasureError, match="rises 8 times"):
         macro_checks.search_rises(time, column["v(search)"], VDD, MACRO)
 
 
@@ -270,7 +270,7 @@ def test_search_time_is_the_worst(clean):
 
 
 def test_search_time_worst_in_either_order():
-    delays = [2.0, 2.1, 2.1, 2.2, 2.05, 2.15, 2.6, 2.1]
+    delays = [2.0, 2.1, 2.1, 2.2, 2.05, 2.15, 2.6, 2.1, 2.12]
     time, column = build(valid_ns=delays)
     rises = macro_checks.search_rises(time, column["v(search)"], VDD, MACRO)
     assert macro_checks.search_time(time, column["v(valid)"], VDD, rises) / NS == pytest.approx(2.6, abs=1e-9)
@@ -365,7 +365,7 @@ def test_ml_margin_needs_the_sense_clock(clean):
         macro_checks.ml_margin(time, mls, np.zeros_like(time), column["v(xdut.vddv)"], MACRO, rises)
 
 
-@pytest.mark.parametrize("dips, worst", [([5, 8, 6, 14, 7, 9, 10, 6], 14), ([14, 8, 6, 5, 7, 9, 10, 19], 19)])
+@pytest.mark.parametrize("dips, worst", [([5, 8, 6, 14, 7, 9, 10, 6, 7], 14), ([14, 8, 6, 5, 7, 9, 10, 7, 19], 19)])
 def test_vref_dip_is_the_largest(dips, worst):
     time, column = build(dip_mv=dips)
     rises = macro_checks.search_rises(time, column["v(search)"], VDD, MACRO)
@@ -374,8 +374,8 @@ def test_vref_dip_is_the_largest(dips, worst):
 
 
 @pytest.mark.parametrize("delays, worst", [
-    ([0.8, 0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.78], 0.04 / 0.82 * 100),
-    ([0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.70, 0.8], 0.10 / 0.75 * 100),
+    ([0.8, 0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.78, 0.8], 0.04 / 0.82 * 100),
+    ([0.8, 0.8, 0.84, 0.8, 0.8, 0.8, 0.70, 0.8, 0.8], 0.10 / 0.75 * 100),
 ])
 def test_replica_skew_is_the_largest_pair(delays, worst):
     time, column = build(replica_ns=delays)
@@ -392,7 +392,7 @@ def test_replica_skew_needs_the_detector(clean):
                                   rises, [(2, 3)])
     with pytest.raises(MeasureError, match="does not exist"):
         macro_checks.replica_skew(time, column["v(xdut.rsl)"], column["v(xdut.xsc.det)"], column["v(xdut.vddv)"],
-                                  rises, [(2, 8)])
+                                  rises, [(2, 9)])
 
 
 # SUPPLY
@@ -412,8 +412,8 @@ def test_search_energy_skips_searches_under_a_write(clean):
     assert found == pytest.approx(1.19 * (10 + 2.5), rel=1e-9)
 
 
-@pytest.mark.parametrize("peaks", [[2e-3, 3e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3, 2.5e-3],
-                                   [2e-3, 3e-3, 1e-3, 4e-3, 3e-3, 2e-3, 1e-3, 6e-3]])
+@pytest.mark.parametrize("peaks", [[2e-3, 3e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3, 2.5e-3, 1.5e-3],
+                                   [2e-3, 3e-3, 1e-3, 4e-3, 3e-3, 2e-3, 1e-3, 1.5e-3, 6e-3]])
 def test_search_energy_is_the_largest(peaks):
     time, column = build(peak_a=peaks)
     found = macro_checks.search_energy(time, column["v(vdd)"], column["i(vsense)"], MACRO) * 1e12
@@ -426,14 +426,14 @@ def test_search_energy_fails_without_a_free_search(clean):
                    searches=[patterns.Search(10.0, 0x0001)])
     with pytest.raises(MeasureError, match="overlaps a write"):
         macro_checks.search_energy(time, column["v(vdd)"], column["i(vsense)"], busy)
-    late = replace(MACRO, searches=[patterns.Search(145.0, 0x0001)])
+    late = replace(MACRO, searches=[patterns.Search(155.0, 0x0001)])
     with pytest.raises(MeasureError, match="runs past"):
         macro_checks.search_energy(time, column["v(vdd)"], column["i(vsense)"], late)
 
 
 def test_cpu_per_ns(clean):
     time = clean[0]
-    assert macro_checks.cpu_per_ns(300.0, time) == pytest.approx(2.0, rel=1e-9)
+    assert macro_checks.cpu_per_ns(320.0, time) == pytest.approx(2.0, rel=1e-9)
 
 
 # NGSPICE SIGN AND FORMATS
@@ -508,7 +508,7 @@ def test_post_prints_every_figure(clean_run):
     assert figures["vrl_dip_mv"] == pytest.approx(9, abs=1e-3)
     assert figures["replica_skew_pct"] == pytest.approx(0.04 / 0.82 * 100, abs=1e-3)
     assert figures["e_search_pj"] == pytest.approx(1.19 * 12.5, rel=1e-5)
-    assert figures["cpu_s_per_ns"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["cpu_s_per_ns"] == pytest.approx(300.0 / 160.0, rel=1e-6)
 
 
 def test_post_counts_planted_faults(tmp_path):

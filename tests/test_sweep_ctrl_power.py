@@ -47,14 +47,17 @@ def test_pulse_points_cover_5_to_80_ns_at_two_phases():
     found = {(point[4]["t_sleep"], point[3]) for point in by_case("c")}
     coarse = {(t_sleep, float(width)) for t_sleep in (44.8, 46.0) for width in range(5, 81, 5)}
     fine = {(46.0, round(68.6 + 0.2 * step, 1)) for step in range(13)}
-    assert found == coarse | fine
+    finest = {(46.0, round(69.6 + 0.04 * step, 2)) for step in range(11)}
+    assert found == coarse | fine | finest
     assert len(by_case("c")) == len(found)
 
 
 def test_fine_pulses_end_around_the_off_edge():
     wakes = sorted(point[4]["t_wake"] for point in by_case("c")
                    if point[4]["t_sleep"] == 46.0 and 114.0 < point[4]["t_wake"] < 118.0)
-    assert wakes == pytest.approx([114.6 + 0.2 * step for step in range(13)])
+    expected = sorted({round(114.6 + 0.2 * step, 2) for step in range(13)}
+                      | {round(115.6 + 0.04 * step, 2) for step in range(11)})
+    assert wakes == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("point", sweep.points(), ids=lambda point: point[0])

@@ -59,11 +59,13 @@ PHASES_PS = list(range(-300, 301, 50))
 # Pulses up to 60 ns end before OFF, so the list runs on to 80 ns to end one in OFF, in ASLEEP
 # and past the clock block as well. With sleep rising at 46 ns, OFF starts on the edge at 115 ns,
 # and a finer grid ends the pulse around it, where hdr_on can fall for a few hundred picoseconds.
+# Steps of 40 ps near 69.7 ns give header pulses too short for the wake detector to answer.
 PULSE_SLEEP_NS = [44.8, 46.0]
 PULSE_ENTRY_NS = 36.0
 PULSES_NS = list(range(5, 81, 5))
 OFF_SLEEP_NS = 46.0
-OFF_PULSES_NS = [round(68.6 + 0.2 * step, 1) for step in range(13)]
+OFF_PULSES_NS = sorted({round(68.6 + 0.2 * step, 1) for step in range(13)}
+                       | {round(69.6 + 0.04 * step, 2) for step in range(11)})
 
 
 def points():
