@@ -111,6 +111,13 @@ def test_run_deck_sets_the_point_and_reads_the_copies(netlists):
     assert not any(".." in path for path in included)
 
 
+@pytest.mark.parametrize("name, vdd", [("fast_hot", "1.32"), ("slow_cold", "1.08"), ("typ", "1.2")])
+def test_run_deck_keeps_the_corner_supply(netlists, name, vdd):
+    header, _ = sweep.corner(name)
+    lines = sweep.run_deck(header, *netlists, {}).splitlines()
+    assert [line for line in lines if line.startswith(".param vdd=")] == [f".param vdd={vdd}"]
+
+
 def test_unknown_parameter_fails(netlists):
     with pytest.raises(sweep.SweepError, match="0 '.param t_phase=' lines"):
         sweep.run_deck([], *netlists, {"t_phase": 0.1})

@@ -142,6 +142,9 @@ def run_deck(header, copies, cells, parameters):
     for line in lines[1:]:
         if line in copies:
             line = f".include {copies[line]}"
+        # the corner's header sets vdd; the deck's own value, read later, would win over it
+        if re.match(r"^\.param vdd=", line):
+            continue
         body.append(line)
     for name, value in parameters.items():
         pattern = re.compile(rf"^\.param {name}=\S+$")
