@@ -20,6 +20,13 @@ xdut vdd 0 vref clk rst_n sleep search
 + match_0 match_1 match_2 match_3 match_4 match_5 match_6 match_7 match_8 match_9 match_10 match_11 match_12 match_13 match_14 match_15
 + latchmatch
 
+* WAKE DETECTOR STATE
+* every bench starts awake with the rail up, where the detector's latch is set and its
+* comparator disarmed. Without these the operating point at slow_cold failed in gmin and
+* source stepping once the latch was added.
+.ic v(xdut.xwk.q)={vdd} v(xdut.xwk.qb)=0 v(xdut.xwk.arm)=0 v(xdut.xwk.arm_n)={vdd}
+.ic v(xdut.xwk.set)=0 v(xdut.xwk.cmp_n)={vdd} v(xdut.xwk.clear)=0
+
 * PIN LOADS
 * a flip-flop input and 5 fF on every flag pin, the flops on a supply of their own
 xl_v  lq_v  0 valid    vdd_load vdd_load 0 sg13g2_dfrbpq_1

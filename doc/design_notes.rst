@@ -557,12 +557,23 @@ header pulses of 60 to 80 ps, which the detector ignores, isolated for about
 timer of the same two delay cells as wake_okd once the header has been back on
 with wake_ok still high. The short-pulse sweep at typ, with its case c refined
 to eleven points 40 ps apart around the failing point, passes all 52 points
-(``tools/sweep_ctrl_power.py``, typ, case c, on the final controller). At
-slow_cold 14 of its 24 points were run before the time ran out: 13 passed and
-one, sleep held 60 ns, was flagged because isolation rose at PARK entry
-0.16 ns before sleep fell and was released 0.37 ns later, although the held
-search still gave the right flags. That point was not run on the controller
-before the change. The rest of the slow_cold sweep and fast_hot are listed.
+(``tools/sweep_ctrl_power.py``, typ, case c, on the final controller).
+
+The sweep tool ran every corner at the deck's own 1.2 V: it wrote the
+corner's .param vdd into the header, and the deck's own line, read later,
+won. The first runs of the new controller at slow_cold and fast_hot were
+therefore at the wrong supply and are not counted. The tool now drops the
+deck's line, and a test holds each corner's supply. On the right supply
+(``tools/sweep_ctrl_power.py``, case c, 52 points each) fast_hot ran 51
+points with no finding, and one point (pulse of 15 ns from 44.8 ns) stopped
+with 'timestep too small' at vdd at 63.6 ns. slow_cold ran all 52 points and
+flagged 30, each with the same finding: the eight matching flags of the
+bench's stand-in (a latch that park clears, behind a buf_1 on vddv) are still
+at up to 0.135 V, above 0.1 vdd, 0.5 ns after park rises, the settling time
+that the check allows. They reach 0 V within the next nanosecond. In the
+macro, park pulls each flag low inside lm_mlsense instead. No point showed
+a park pulse, a cut go or a missing search. The slow_cold findings and the
+fast_hot point that did not run are listed.
 
 The reset test in Icarus found that the armed loop of the go latch powers up
 unknown when search is held through reset, which left go unknown. seen is now

@@ -143,13 +143,15 @@ Findings
      - After a short header-off time wake_ok is still high, so a search is
        released on a half-collapsed rail.
      - serious
-     - lm_wakedet clears its output and its Schmitt state whenever hdr_on is
-       low, so vddv must pass the upper threshold again.
-     - The wake detector block run (wakedet bench) with two short header-off
-       pulses clears and re-arms correctly at typ, slow_cold, slow_hot and
-       fast_hot. The controller still releases isolation for about 0.6 ns when
-       sleep falls as it enters OFF, before the cleared wake_ok reaches it
-       (short-pulse sweep, one of 32 points at typ). Open and listed.
+     - lm_wakedet clears its latch whenever hdr_on is low, so vddv must pass
+       its threshold again. The controller's stale latch keeps isolation
+       until a fresh rise of wake_okd, which closed the 0.6 ns release when
+       sleep falls as it enters OFF.
+     - wakedet bench (wakedet_short_pulses row, every corner). Short-pulse
+       sweep of the controller power bench: 52 of 52 points at typ, 51 of 52
+       at fast_hot (one did not run), and at slow_cold 30 points flagged for
+       the bench's stand-in flags settling later than the check allows
+       (design notes). Listed.
    * - R4
      - The asynchronous unblock of clk sends a runt or late edge to the state
        flops.
