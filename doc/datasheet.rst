@@ -151,12 +151,13 @@ two clk edges later.
 Figures
 -------
 
-Every figure below was printed by `signoff run` in the CI run of this design,
-on the named bench, with the drawn sensing core (lm_mlsense and lm_senseclk)
-as extracted by signoff and the rest of the macro as schematic with estimated
-wire loads. Corners are typ (tt, 1.20 V, 25 C), slow_cold and slow_hot (ss,
-1.08 V, -40 C and 105 C), fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf,
-1.08 V, -40 C).
+Every figure below was printed by `signoff run` in the CI run of commit
+5fbec52 (`.ci/run` on a fresh clone), on the named bench, with the drawn
+sensing core (lm_mlsense and lm_senseclk) as extracted by signoff and the rest
+of the macro as schematic with estimated wire loads. Its source is marked
+extracted (the drawn core in the macro), schematic or model. Corners are typ
+(tt, 1.20 V, 25 C), slow_cold and slow_hot (ss, 1.08 V, -40 C and 105 C),
+fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
 
 .. list-table::
    :header-rows: 1
@@ -164,47 +165,63 @@ wire loads. Corners are typ (tt, 1.20 V, 25 C), slow_cold and slow_hot (ss,
    * - Figure
      - Value
      - Corner
-     - Bench
+     - Bench, source
    * - Search time, search pin to valid
-     - 1.697 ns, 2.840 ns, 2.788 ns, 1.216 ns, 2.244 ns
+     - 1.707 ns, 2.852 ns, 2.790 ns, 1.227 ns, 2.253 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
-     - macro
+     - macro, extracted
    * - Search time with a 5 ps step
-     - 2.781 ns, 2.726 ns
+     - 2.795 ns, 2.731 ns
      - slow_cold, slow_hot
-     - search
+     - search, extracted
+   * - Search time of the real-number model and of the transistors
+     - 1.701 ns and 1.688 ns (0.78 %)
+     - typ
+     - model, model and extracted
    * - Flags ahead of valid at the pins
-     - 0.246 ns, 0.369 ns, 0.386 ns, 0.190 ns, 0.314 ns
+     - 0.254 ns, 0.382 ns, 0.397 ns, 0.197 ns, 0.327 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
-     - macro
+     - macro, extracted
    * - Full match minus one-bit miss at the sense instant
      - 756 mV
      - slow_hot
-     - macro
+     - macro, extracted
    * - Energy per search at 100 MHz
-     - 6.78 pJ
+     - 6.77 pJ
      - typ
-     - macro
+     - macro, extracted
    * - Latch input offset of 40 samples: mean, sigma, mean plus and minus 3 sigma
      - -3.0 mV, 12.4 mV, 34.3 mV, -40.3 mV
      - typ
-     - offset
+     - offset, extracted
    * - Latch offset without mismatch
      - -0.85 mV, 2.47 mV, 2.22 mV, -3.00 mV
      - typ, slow_cold, slow_hot, fast_hot
-     - offset (lm_mlsense configuration)
+     - offset (lm_mlsense configuration), extracted
    * - Replica search line to detector trip
      - 0.305 ns, 0.553 ns, 0.518 ns, 0.195 ns
      - typ, slow_cold, slow_hot, fast_hot
-     - senseclk (lm_senseclk configuration)
+     - senseclk (lm_senseclk configuration), extracted
    * - Sleep pin falling to first correct flags
-     - 5.09 ns, 7.88 ns, 8.48 ns, 3.95 ns, 6.21 ns
+     - 5.08 ns, 7.54 ns, 8.04 ns, 4.07 ns, 6.15 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
-     - wake
-   * - Power-down supply current, clk running, write pins low
-     - 0.097 uA, 2.988 uA
+     - wake, extracted
+   * - Power-down supply current, clk running, inputs held as stated above
+     - 0.096 uA, 2.768 uA
      - typ, fast_hot
-     - wake
+     - wake, extracted
+   * - Wake detector threshold, fraction of vdd
+     - 0.950, 0.950, 0.954, 0.955, 0.950
+     - typ, slow_cold, slow_hot, fast_hot, sf_cold
+     - wakedet, schematic
+   * - Bit lines moving after the wordline closes, pins from kit flops
+     - 0.029 ns, 0.031 ns, 0.049 ns, 0.026 ns, 0.032 ns
+     - typ, slow_cold, slow_hot, fast_hot, sf_cold
+     - write, schematic
+   * - Controller slack after route, 5 % derate: setup, hold
+     - 0.397 ns (slow), 0.115 ns (fast)
+     - slow and fast Liberty
+     - ctrl_flow
 
 Plots
 -----

@@ -108,6 +108,19 @@ used 33 CPU minutes without finishing when it was stopped, against 13 for
 the deck as it is: ngspice restarts its integration at each breakpoint with a
 small first-order step. The deck keeps its uniform bound.
 
+The CI run of commit 5fbec52 (fresh clone, empty HOME) took 2599 s for
+`make test`, of which the spec check of latchmatch took 1898 s and its faults
+452 s (the model bench rerun under the weak-replica patch, about 7 minutes,
+and the controller bench under the logic patch). The two drawn cells'
+configurations took about two minutes, and the build, tests and layout checks
+the rest. The macro bench is 10 ns longer for the late-key search, and the
+model bench, the write, address and wakedet benches, the controller bench and
+the flow now run beside the macro and wake runs; the search deck still starts
+in the last wave. That is 43 minutes against the 30 we aim at. signoff also
+starts each command bench marked no_corners once for every corner (five
+identical runs of the controller bench and of the flow, each in its own
+folder), which costs cores but not much time.
+
 Search time at slow
 -------------------
 
@@ -345,6 +358,16 @@ leaving xb and yb to the cells, cut it to 120 s with the same stored state
 (the storage probe checks every node at the end of each run). A run that
 started from the initial conditions without an operating point (uic) never
 woke up. .nodeset lines beside the .ic lines made it slower (340 s).
+
+With the latched wake detector the first CI run of the macro bench and the
+search deck at slow_cold stopped in the operating point: dynamic and true
+gmin stepping and source stepping failed, with singular-matrix warnings at
+the sense latches. The detector's latch, set by its own comparator and
+disarming it, has one DC state with the rail up, but the stepping did not
+find it. .ic lines that set the latch and disarm the comparator (in
+benches/harness.inc) let dynamic gmin stepping complete at slow_cold
+(standalone copy of the CI deck, stopped after 0.3 ns), and every bench
+starts awake, where that is the state the detector holds.
 
 Drawn sensing core
 ------------------
@@ -590,14 +613,15 @@ sense-clock buffer, the latch decision and the completion path. The model
 bench (``benches/model/run.py``, a command bench at typ) measures each from
 block decks through signoff's netlist, with the drawn core as extracted, runs
 the model in Icarus with them and simulates the macro's first search itself.
-At typ the model gave 1.701 ns against 1.679 ns on the transistors (1.3 %),
-in a run made while the cells were still changing. C of the replica is taken
+At typ the model gave 1.701 ns against 1.679 ns on the transistors (1.3 %)
+in a run made while the cells were still changing, and 1.701 ns against
+1.688 ns (0.78 %) in the CI run of commit 5fbec52. C of the replica is taken
 as the charge that its stack removes over the swing (53.4 fF, which includes
 the detector's Miller charge); the capacitance read from the precharge band
 (44.0 fF) made the equation read about 4 % low. The energies are not yet like
 for like: 6.43 pJ in the model, whose controller share covers a whole clock
-period, against 5.45 pJ integrated over the transistor deck's shorter
-window.
+period, against 5.71 pJ integrated over the transistor deck's shorter window
+(CI run of 5fbec52).
 
 The planted fault draws the replica's stack devices at the kit's minimum
 width. The model then read 1.936 ns and the transistors 1.959 ns, so the

@@ -35,26 +35,33 @@ Results
 -------
 
 The figures below were printed by `signoff run` in the CI run of this
-design (`.ci/run` on a fresh clone), on the bench and at the corner named.
-Rows marked extracted core ran with the drawn lm_mlsense and lm_senseclk as
-extracted by signoff and the rest of the macro (array, drivers, controller)
-as schematic, which is what the specification asks for those rows.
+design (`.ci/run` on a fresh clone of commit 5fbec52), on the bench and at the
+corner named. Rows marked extracted core ran with the drawn lm_mlsense and
+lm_senseclk as extracted by signoff and the rest of the macro (array, drivers,
+controller) as schematic, which is what the specification asks for those
+rows. The model row compares the real-number model with a transistor search
+of the same bench; the controller rows come from Icarus and the stock
+OpenROAD flow.
 
 | Row | Limit | Figure | Corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function (errors) | 0 | 0 | typ, slow_cold, slow_hot, fast_hot, sf_cold | macro | extracted core | met |
-| flags_checked | at least 96 | 128 | every corner | macro | extracted core | met |
-| search_time | at most 3.0 ns | 2.840 ns / 2.788 ns | slow_cold / slow_hot | macro | extracted core | met |
-| search_time_typ (stretch) | at most 1.8 ns | 1.697 ns | typ | macro | extracted core | met |
+| flags_checked | at least 96 | 144 | every corner | macro | extracted core | met |
+| search_time | at most 3.0 ns | 2.852 ns / 2.790 ns | slow_cold / slow_hot | macro | extracted core | met |
+| search_time_typ (stretch) | at most 1.8 ns | 1.707 ns | typ | macro | extracted core | met |
 | ml_margin | at least 150 mV | 756 mV | slow_hot | macro | extracted core | met |
-| search_energy | at most 8 pJ | 6.78 pJ | typ | macro | extracted core | met |
+| search_energy | at most 8 pJ | 6.77 pJ | typ | macro | extracted core | met |
 | latch_offset (mean plus 3 sigma, 40 samples) | at most 60 mV | 34.3 mV (mean -3.0 mV, sigma 12.4 mV, mean minus 3 sigma -40.3 mV) | typ | offset | extracted core | met |
 | latch_offset_stretch | at most 30 mV | 34.3 mV (-40.3 mV at the low end) | typ | offset | extracted core | missed |
 | wake_function (errors) | 0 | 0 | every corner | wake | extracted core | met |
-| wake_time | at most 10 ns | 7.88 ns / 8.48 ns | slow_cold / slow_hot | wake | extracted core | met |
-| sleep_current | at most 3 uA | 2.988 uA | fast_hot | wake | extracted core | met |
-| model_search_time | at most 10 % | none | typ | model | | not built |
-| ctrl_bench, ctrl_checks, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | none | | ctrl_bench, ctrl_flow | | not built |
+| wake_time | at most 10 ns | 7.54 ns / 8.04 ns | slow_cold / slow_hot | wake | extracted core | met |
+| sleep_current | at most 3 uA | 2.768 uA | fast_hot | wake | extracted core | met |
+| model_search_time | at most 10 % | 0.78 % (model 1.701 ns, transistors 1.688 ns) | typ | model | extracted core | met |
+| ctrl_bench (failures) | 0 | 0 | once | ctrl_bench | RTL in Icarus | met |
+| ctrl_checks | at least 20 | 1405 | once | ctrl_bench | RTL in Icarus | met |
+| ctrl_route (violations) | 0 | 0 | once | ctrl_flow | routed controller | met |
+| ctrl_setup_slack | at least 0 ns | 0.397 ns | slow Liberty, 5 % derate | ctrl_flow | routed controller | met |
+| ctrl_hold_slack | at least 0 ns | 0.115 ns | fast Liberty, 5 % derate | ctrl_flow | routed controller | met |
 
 signoff's figure for the two offset rows is the mean plus three sigma of the
 40 samples. The low end, mean minus three sigma, is -40.3 mV, computed from
@@ -65,16 +72,27 @@ Rows of the project's own:
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| search_time_fine (5 ps step) | at most 3.0 ns | 2.781 ns / 2.726 ns | slow_cold / slow_hot | search | met |
-| flag_lead | at least 0.2 ns | 0.190 ns at fast_hot, 0.25 to 0.39 ns elsewhere | every corner | macro | missed, listed |
+| search_time_fine (5 ps step) | at most 3.0 ns | 2.795 ns / 2.731 ns | slow_cold / slow_hot | search | met |
+| flag_lead | at least 0.2 ns | 0.197 ns at fast_hot, 0.25 to 0.40 ns elsewhere | every corner | macro | missed, listed |
+| model_search_time_typ | at most 1.8 ns | 1.701 ns | typ | model | met |
+| wakedet_threshold | 0.93 to 0.97 vdd | 0.950 to 0.955 | every corner | wakedet | met |
+| wakedet_short_pulses, wakedet_dip_hold | 0 | 0 | every corner | wakedet | met |
+| write_flop_errors | 0 | 0 | every corner | write | met |
+| write_flop_hold | at least 0 ns | 0.026 ns (fast_hot) to 0.049 ns | every corner | write | met |
+| write_address_runt | at most 0.1 vdd | 0.0002 vdd | every corner | address | met |
+| write_address_writes | 0 | 0 | every corner | address | met |
 | latch_offset_systematic (lm_mlsense) | -15 to 15 mV | -3.0 to 2.5 mV | typ, slow_cold, slow_hot, fast_hot | offset, drawn cell | met |
 | replica_fall (lm_senseclk) | at most 1.0 ns | 0.553 ns | slow_cold (worst) | senseclk, drawn cell | met |
 
-Both drawn cells pass the kit's DRC deck and LVS (lm_mlsense 287 um2,
-lm_senseclk 72 um2), the geometry measurement finds all seven matched pairs of
-the latch equal, and the project's own check of LU.b and the wide-line spacing
-rules finds nothing. The search time keeps 5 % to the limit, short of the
-10 % that the design review asks for, and the flags lead valid by 0.19 ns at
+The planted faults (a replica stack drawn too weak, the write gate on ready
+dropped, a dummy gate left out of the latch's input pair, and the widths of
+the replica detector's pull-up and pull-down exchanged) are each caught in
+the same run. Both drawn cells
+pass the kit's DRC deck and LVS (lm_mlsense 287 um2, lm_senseclk 72 um2), the
+geometry measurement finds all seven matched pairs of the latch equal, and
+the project's own check of LU.b and the wide-line spacing rules finds
+nothing. The search time keeps 4.9 % to the limit at slow_cold, short of the 10 %
+that the design review asks for, and the flags lead valid by 0.197 ns at
 fast_hot. Both are discussed in ``doc/design_notes.rst``.
 
 The open items, each with its reason, are listed in ``signoff/pending``.
