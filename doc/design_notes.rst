@@ -278,7 +278,9 @@ the crossings configuration), and every addressed wordline opened fully. The
 kit flop with its pin load is slower than the 0.1 ns that the flow's
 constraint assumes. The peak (at most 0.1 vdd, where the access devices are
 far below threshold) and the three writes are rows of the project's own
-configuration at every corner.
+configuration at every corner. The bench holds the 17 done inputs low
+through 50 ohm from one source in place of the reset latches, since no search
+runs in it.
 
 Time step across the valid edge
 -------------------------------

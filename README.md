@@ -68,7 +68,10 @@ signoff's figure for the two offset rows is the mean plus three sigma of the
 the offsets that the same 40 runs printed; it is inside the 60 mV limit and
 outside the 30 mV stretch.
 
-Rows of the project's own:
+Rows of the project's own, from the same CI run. The search, macro and model
+rows ran with the extracted core; the wakedet, write and address benches
+simulate their blocks as schematics, and the two drawn-cell rows their
+extracted cells alone:
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
