@@ -234,8 +234,9 @@ cl_15 match_15 0 6.4f
 .control
 set num_threads=1
 * KLU stopped two sweep points with 'timestep too small' as valid rose. The default
-* solver runs them, about 20 % slower.
-option method=gear
+* solver runs them, about 20 % slower. At the default reltol one fast_hot point (15 ns
+* pulse from 44.8 ns) still stopped at vdd as the strobe fell at 63.6 ns. It runs at 1e-4.
+option method=gear reltol=1e-4
 tran 100p $&t_stop
 rusage trantime
 set wr_singlescale

@@ -1,4 +1,4 @@
-* TCAM bit cell, NOR type, 16 devices
+* TCAM bit cell, NOR type, 20 devices
 .subckt lm_cell ml sl slb wl blx blxb bly blyb vdd vss
 
 * X BIT
@@ -10,18 +10,24 @@ xnxb x  xb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=
 * [gmid typ pmos L=1.0 vgs=1.2: 28 uA/um], taken at typ because the tables hold no sf corner
 xpx  xb x  vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpxb x  xb vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* access twice the pull-up width, for write margin at sf
-* [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
-xax  blx  wl x  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xaxb blxb wl xb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* access as two minimum devices in series, which load the wordline as one 0.3 um device did
+* In power-down the bit lines sit near vss, so one access device of each bit has the full
+* supply across it. At narrow width one 0.15 um device leaks as much as one 0.3 um device
+* [leakage fast_hot nmos 0.3/0.13: 1.07 nA], and two in series leak about a third of it.
+xax   blx    wl xax_m  vss sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.38u pd=0.98u
+xaxs  xax_m  wl x      vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p ps=0.98u pd=0.38u
+xaxb  blxb   wl xaxb_m vss sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.38u pd=0.98u
+xaxbs xaxb_m wl xb     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p ps=0.98u pd=0.38u
 
 * Y BIT
 xny  yb y  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnyb y  yb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpy  yb y  vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpyb y  yb vdd vdd sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xay  bly  wl y  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xayb blyb wl yb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xay   bly    wl xay_m  vss sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.38u pd=0.98u
+xays  xay_m  wl y      vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p ps=0.98u pd=0.38u
+xayb  blyb   wl xayb_m vss sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.38u pd=0.98u
+xaybs xayb_m wl yb     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p ps=0.98u pd=0.38u
 
 * COMPARE STACKS
 * data device on the matchline side, so that no internal node is shared onto a precharged ml

@@ -9,20 +9,22 @@ xpre ml go vddv vddv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 * STRONGARM LATCH
 * tail switch [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um], 1.5 um for a faster decision
 xt   tail sclk vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* input pair 0.6 um2 each, about 5 mV of threshold sigma per device
-xi1  p1   ml   tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xi2  p2   vrl  tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair 1.2 um2 each, about 3.6 mV of threshold sigma per device
+xi1  p1   ml   tail vss  sg13_lv_nmos w=4.0u l=0.3u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xi2  p2   vrl  tail vss  sg13_lv_nmos w=4.0u l=0.3u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * off gates closing both ends of each of the input pair's two diffusions, with tail on both sides
 * The junction given is that of the four outer regions.
-xid  tail vss  tail vss  sg13_lv_nmos w=2.0u l=0.3u  as=0 ad=0.68p ps=0 pd=4.72u
+xid  tail vss  tail vss  sg13_lv_nmos w=4.0u l=0.3u  as=0 ad=1.36p ps=0 pd=8.72u
 * cross-coupled pairs at L=0.25: at 0.13 um their length mismatch gave as much offset as the input pair
-xc1  outa outb p1   vss  sg13_lv_nmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xc2  outb outa p2   vss  sg13_lv_nmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* The NMOS pair's threshold mismatch reaches the input at 0.87 of its value with 1.2 um devices
+* and 0.70 with these, so it is 2.4 um wide (offset bench, typ, 10 mV on one gate).
+xc1  outa outb p1   vss  sg13_lv_nmos w=2.4u l=0.25u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xc2  outb outa p2   vss  sg13_lv_nmos w=2.4u l=0.25u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * off gates that close the cross-coupled pair's shared diffusion, so both halves see the same
 * neighbours. Their junctions are those of xc1 and xc2 and are counted there.
-xcd1 p1   vss  vss  vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
-xcd2 p2   vss  vss  vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
-xcdo outa vss  outb vss  sg13_lv_nmos w=1.2u l=0.25u as=0 ad=0 ps=0 pd=0
+xcd1 p1   vss  vss  vss  sg13_lv_nmos w=2.4u l=0.25u as=0 ad=0 ps=0 pd=0
+xcd2 p2   vss  vss  vss  sg13_lv_nmos w=2.4u l=0.25u as=0 ad=0 ps=0 pd=0
+xcdo outa vss  outb vss  sg13_lv_nmos w=2.4u l=0.25u as=0 ad=0 ps=0 pd=0
 xl1  outa outb vddv vddv sg13_lv_pmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xl2  outb outa vddv vddv sg13_lv_pmos w=1.2u l=0.25u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * reset switches [gmid slow_hot pmos L=0.13 vgs=1.08: 100 uA/um]
@@ -34,24 +36,30 @@ xr4  p2   sclk vddv vddv sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48
 * OUTPUT BUFFERS
 * equal, state-free loads on both latch outputs; an SR latch hung directly on them shifted
 * the threshold by about 30 mV depending on the last decision
-* [inverter slow_hot FO2.4: 58.9 ps]
+* [inverter slow_hot FO1.7: 51.2 ps]
+* The PMOS is four times the NMOS because only the rising sa or sb edge is timed. The drawn
+* cell's sa and sb climb about 7 um between the NMOS and the PMOS, 3 um on each side of the
+* well edge, and the wide PMOS wins back that wire on the done path.
 xan  sa   outa vss  vss  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xap  sa   outa vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xap  sa   outa vddv vddv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xbn  sb   outb vss  vss  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xbp  sb   outb vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xbp  sb   outb vddv vddv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * SR LATCH
 * sa rises on a match and sets q, sb rises on a miss and clears it
-* qb also carries the flag inverter [inverter slow_hot FO2.7: 62.2 ps]
-* The SR and flag stages are twice the unit size so that every flag leads valid by 0.2 ns at fast_hot.
-xqn1 q    sb   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* qb also carries the flag inverter [inverter slow_hot FO1.9: 53.4 ps]
+* A miss is the slower flag edge, because q must fall before qb can rise through the series
+* PMOS, and it sets the flags' lead on valid at fast_hot. xqn1 and the qb pull-up are wide for
+* it. xbn2, which fights that pull-up while q falls, and the q pull-up, which no flag edge
+* waits for but which loads sb and qb, are narrow.
+xqn1 q    sb   vss  vss  sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xqn2 q    qb   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xqp1 q1   sb   vddv vddv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
-xqp2 q    qb   q1   vddv sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
+xqp1 q1   sb   vddv vddv sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.171p ps=2.48u pd=0.38u
+xqp2 q    qb   q1   vddv sg13_lv_pmos w=0.9u l=0.13u as=0.171p ad=0.306p ps=0.38u pd=2.48u
 xbn1 qb   sa   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbn2 qb   q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbp1 qb1  sa   vddv vddv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=0.38u
-xbp2 qb   q    qb1  vddv sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=0.38u pd=3.08u
+xbn2 qb   q    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbp1 qb1  sa   vddv vddv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.342p ps=4.28u pd=0.38u
+xbp2 qb   q    qb1  vddv sg13_lv_pmos w=1.8u l=0.13u as=0.342p ad=0.612p ps=0.38u pd=4.28u
 
 * FLAG OUTPUT
 xfn  flag qb   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,7 +78,9 @@ xop  done nd   vddv vddv sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 * PARK
 * park also clears q, so the flag reads miss from the end of park until the first decision
 * [gmid slow_hot nmos L=0.13 vgs=1.08: 194 uA/um]
-xkq  q    park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* xkq fights the SR latch's pull-ups on q. At 0.3 um it left q near 0.65 V at slow_cold with
+* vddv still up, so the flag stayed high until the header went off.
+xkq  q    park vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xkf  flag park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkd  done park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends lm_mlsense

@@ -57,8 +57,8 @@ Ports
        example while the macro wakes, if search and key are held until valid
        rises. A search that falls before the controller releases go (up to
        about 2 ns after the wake detector fires at slow) is dropped without
-       a valid. Once the search has started it runs to completion whatever
-       search does.
+       a valid, and one that falls at the release can start late. Once the
+       search has started it runs to completion whatever search does.
    * - key[15:0]
      - in
      - search key, changes with the rising edge of search and holds while
@@ -252,8 +252,8 @@ is cleared by the header's enable falling.
 Area
 ----
 
-The drawn cells are 17 copies of lm_mlsense (287.19 um2 each) and one
-lm_senseclk (72.0 um2), 4,954 um2 in all (signoff's CELL.area_um2 of each).
+The drawn cells are 17 copies of lm_mlsense (354.61 um2 each) and one
+lm_senseclk (72.0 um2), 6,100 um2 in all (signoff's CELL.area_um2 of each).
 The rest is an estimate, not a layout: the array of 16 by 17 cells with its
 replica row, 289 cells on the planned 5.0 um by 3.0 um pitch, takes about
 4,340 um2, and the controller placed by the stock flow takes 1,994 um2 of
@@ -278,12 +278,13 @@ Not measured
 Drawn sensing core
 ------------------
 
-``layout/core.py`` draws lm_mlsense (one row's precharge and latch, 287 um2)
+``layout/core.py`` draws lm_mlsense (one row's precharge and latch, 355 um2)
 and lm_senseclk (replica detector and sense-clock buffer, 72 um2). Both pass
 the kit's DRC deck and LVS. The latch input pair and both cross-coupled pairs
 are two-row common-centroid arrays on shared diffusion, each row closed by off
-gates, at least 4.1 um from every well edge. The reset switches and the
-output inverters are matched pairs as well but sit closer to the well edge.
+gates. Every matched pair (those two, the load PMOS, both reset pairs and
+both output inverter pairs) measures equal and sits at least 3.05 um from
+every well edge.
 The local reference filter lm_vrefrc is not drawn, and neither is the rest
 of the macro.
 
@@ -308,40 +309,40 @@ none beyond 10 um).
    ====== ==== ======= ===== ===== ====== ====== ====== ====== ========= ========== ========== ==========
    device type fingers W     L     SA_eff SB_eff gate_a gate_b well_left well_right well_below well_above
    ====== ==== ======= ===== ===== ====== ====== ====== ====== ========= ========== ========== ==========
-   xan    nmos 2       0.450 0.130 0.633  0.633  0.480  0.480  none      none       none       0.415
-   xap    pmos 2       0.900 0.130 0.633  0.633  0.480  0.480  7.505     5.545      1.200      7.200
-   xbn    nmos 2       0.450 0.130 0.633  0.633  0.480  0.480  none      none       none       0.415
-   xbn1   nmos 1       0.600 0.130 0.340  1.140  0.930  0.670  none      none       none       0.380
-   xbn2   nmos 1       0.600 0.130 1.140  0.340  0.670  0.930  none      none       none       0.380
-   xbp    pmos 2       0.900 0.130 0.633  0.633  0.480  0.480  7.505     5.545      1.200      7.200
-   xbp1   pmos 1       1.200 0.130 0.340  1.140  0.930  0.670  2.220     10.830     1.200      6.450
-   xbp2   pmos 1       1.200 0.130 1.140  0.340  0.670  0.930  3.020     10.030     1.200      6.450
-   xc1    nmos 2       1.200 0.250 1.370  1.370  0.380  0.380  none      none       none       4.295
-   xc2    nmos 2       1.200 0.250 1.370  1.370  0.380  0.380  none      none       none       4.295
-   xdn1   nmos 1       0.800 0.130 0.340  1.140  1.060  0.670  none      none       none       0.380
+   xan    nmos 2       0.450 0.130 0.633  0.633  0.480  0.480  none      none       none       3.050
+   xap    pmos 2       1.800 0.130 0.633  0.633  0.480  0.480  7.505     5.545      3.050      6.400
+   xbn    nmos 2       0.450 0.130 0.633  0.633  0.480  0.480  none      none       none       3.050
+   xbn1   nmos 1       0.600 0.130 0.340  0.792  0.930  0.670  none      none       none       0.380
+   xbn2   nmos 1       0.300 0.130 1.140  0.340  0.670  0.930  none      none       none       0.380
+   xbp    pmos 2       1.800 0.130 0.633  0.633  0.480  0.480  7.505     5.545      3.050      6.400
+   xbp1   pmos 1       1.800 0.130 0.340  1.140  0.930  0.670  2.220     10.830     1.200      7.350
+   xbp2   pmos 1       1.800 0.130 1.140  0.340  0.670  0.930  3.020     10.030     1.200      7.350
+   xc1    nmos 2       2.400 0.250 1.370  1.370  0.380  0.380  none      none       none       6.010
+   xc2    nmos 2       2.400 0.250 1.370  1.370  0.380  0.380  none      none       none       6.010
+   xdn1   nmos 1       0.800 0.130 0.340  1.140  none   0.670  none      none       none       0.380
    xdn2   nmos 1       0.800 0.130 1.140  0.340  0.670  0.930  none      none       none       0.380
-   xdp1   pmos 1       0.600 0.130 0.340  1.140  0.410  0.670  10.030    3.020      1.200      7.050
-   xdp2   pmos 1       0.600 0.130 1.140  0.340  0.670  0.930  10.830    2.220      1.200      7.050
+   xdp1   pmos 1       0.600 0.130 0.340  1.140  none   0.670  10.030    3.020      1.200      8.550
+   xdp2   pmos 1       0.600 0.130 1.140  0.340  0.670  0.930  10.830    2.220      1.200      8.550
    xfn    nmos 2       1.000 0.130 0.496  0.496  1.190  0.655  none      none       none       0.380
-   xfp    pmos 2       2.000 0.130 0.496  0.496  1.190  0.655  0.905     12.145     1.200      6.650
-   xi1    nmos 4       2.000 0.300 1.784  1.784  0.415  0.415  none      none       none       8.440
-   xi2    nmos 4       2.000 0.300 1.784  1.784  0.415  0.415  none      none       none       8.440
-   xkd    nmos 1       0.300 0.130 0.340  0.340  none   none   none      none       none       2.400
-   xkf    nmos 1       0.300 0.130 0.340  0.340  none   none   none      none       none       2.400
-   xkq    nmos 1       0.300 0.130 0.340  0.340  none   1.975  none      none       none       2.400
-   xl1    pmos 2       1.200 0.250 0.734  0.734  0.520  0.520  7.445     5.485      4.125      4.125
-   xl2    pmos 2       1.200 0.250 0.734  0.734  0.520  0.520  7.445     5.485      4.125      4.125
+   xfp    pmos 2       2.000 0.130 0.496  0.496  1.190  0.655  0.905     12.145     1.200      8.150
+   xi1    nmos 4       4.000 0.300 1.784  1.784  0.415  0.415  none      none       none       none
+   xi2    nmos 4       4.000 0.300 1.784  1.784  0.415  0.415  none      none       none       none
+   xkd    nmos 1       0.300 0.130 0.340  0.340  none   none   none      none       none       3.815
+   xkf    nmos 1       0.300 0.130 0.340  0.340  none   none   none      none       none       3.815
+   xkq    nmos 1       0.450 0.130 0.340  0.340  none   1.975  none      none       none       3.665
+   xl1    pmos 2       1.200 0.250 0.792  0.792  0.520  0.520  7.445     5.485      5.625      4.125
+   xl2    pmos 2       1.200 0.250 0.792  0.792  0.520  0.520  7.445     5.485      5.625      4.125
    xon    nmos 2       1.000 0.130 0.496  0.496  0.655  1.190  none      none       none       0.380
-   xop    pmos 2       2.000 0.130 0.496  0.496  0.655  1.190  12.145    0.905      1.200      6.650
-   xpre   pmos 1       0.600 0.130 0.340  0.340  none   none   2.260     10.790     3.450      4.800
-   xqn1   nmos 1       0.600 0.130 1.240  0.340  0.770  1.060  none      none       none       0.380
+   xop    pmos 2       2.000 0.130 0.496  0.496  0.655  1.190  12.145    0.905      1.200      8.150
+   xpre   pmos 1       0.600 0.130 0.340  0.340  none   none   2.260     10.790     4.050      5.700
+   xqn1   nmos 1       0.900 0.130 0.991  0.340  0.770  none   none      none       none       0.380
    xqn2   nmos 1       0.600 0.130 0.340  1.240  0.930  0.770  none      none       none       0.380
-   xqp1   pmos 1       1.200 0.130 1.240  0.340  0.770  1.060  4.980     8.070      1.200      6.450
-   xqp2   pmos 1       1.200 0.130 0.340  1.240  0.930  0.770  4.080     8.970      1.200      6.450
-   xr1    pmos 2       0.400 0.130 0.678  0.678  1.220  1.220  7.505     5.545      4.175      4.475
-   xr2    pmos 2       0.400 0.130 0.678  0.678  1.220  1.220  7.505     5.545      4.175      4.475
-   xr3    pmos 2       0.400 0.130 0.542  0.542  0.540  1.220  7.505     5.545      7.075      1.575
-   xr4    pmos 2       0.400 0.130 0.542  0.542  0.540  1.220  7.505     5.545      7.075      1.575
+   xqp1   pmos 1       0.900 0.130 1.240  0.340  0.770  none   4.980     8.070      1.200      8.250
+   xqp2   pmos 1       0.900 0.130 0.340  1.240  0.930  0.770  4.080     8.970      1.200      8.250
+   xr1    pmos 2       0.400 0.130 1.455  1.455  0.440  0.440  7.505     5.545      5.675      4.475
+   xr2    pmos 2       0.400 0.130 1.455  1.455  0.440  0.440  7.505     5.545      5.675      4.475
+   xr3    pmos 2       0.400 0.130 0.713  0.713  1.220  1.220  7.505     5.545      5.675      4.475
+   xr4    pmos 2       0.400 0.130 0.713  0.713  1.220  1.220  7.505     5.545      5.675      4.475
    xt     nmos 2       1.500 0.130 0.496  0.496  0.840  0.840  none      none       none       none
    ====== ==== ======= ===== ===== ====== ====== ====== ====== ========= ========== ========== ==========
 

@@ -236,6 +236,18 @@ the unit size and the output inverters 1.5 times. The search deck at fast_hot
 bench's flag_lead_ns is now a row of the project's own configuration with
 0.2 ns as its bound at every corner.
 
+The CI run of 5fbec52 still gave 0.197 ns at fast_hot. The worst flags of
+that run were falling ones, a match turning into a miss (sb clears q, qb
+rises through the series PMOS, and xfn pulls the flag down), while the worst
+rising flag led by 0.258 ns. The miss path was sped up: the output inverter
+PMOS went from 0.9 to 1.8 um, xqn1 from 0.6 to 0.9 um and the qb pull-ups
+from 1.2 to 1.8 um, with xqp1 and xqp2 down to 0.9 um and xbn2 to 0.3 um.
+The macro bench on the drawn cell (one ``signoff sim`` for each corner,
+before the latch resizing of the offset note) gave a lead of 0.241 ns at
+fast_hot, 0.317 ns at typ, 0.491 ns at slow_cold, 0.500 ns at slow_hot and
+0.405 ns at sf_cold, with no search slower except slow_hot by 13 ps (search
+deck, 5 ps step).
+
 Key setup and write hold at the pins
 ------------------------------------
 
@@ -351,6 +363,99 @@ devices of 272 stacks and the 1.5 times larger line drivers charge more
 gate per search, and the drawn core adds its wiring. The split between
 these was not measured.
 
+Offset spread by device group
+-----------------------------
+
+On the schematic the offset bench gives 40 samples with a mean of -0.70 mV
+and a sigma of 11.24 mV at typ (mean minus and plus three sigma: -34.4 and
++33.0 mV), so most of the growth from 8.9 mV came before the core was
+drawn.
+
+We split the spread by device group. One device of each pair in turn was
+given a 10 mV threshold step (a source in series with its gate), a 5 %
+width step and a 10 nm length step, and the offset bench read the move of
+the offset at typ without mismatch. Weighted with the kit's mismatch card
+(threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of the
+area, mobility 0.5 % um and 0.33 % um, and 2 nm of length and 4 nm of
+width on every device), the groups add up as follows.
+
+==================== ====================== ========== =========
+Group                Threshold to the input Pair sigma Share
+==================== ====================== ========== =========
+xi1, xi2             1                      7.3 mV     41 %
+xc1, xc2             0.87                   8.8 mV     59 %
+xl1, xl2             0.13                   1.0 mV     1 %
+reset and inverters  0.05 or less           0.4 mV     under 1 %
+==================== ====================== ========== =========
+
+The sum, 11.5 mV, agrees with the 40 samples. The cross-coupled NMOS pair
+sets more of the spread than the input pair, because its threshold reaches
+the input almost in full. The budget in the architecture counted the
+input pair alone.
+
+We then resized the latch in three attempts, each over the same 40 seeds.
+Their samples correlate with those of the 2 um latch by 0.98 to 0.995, so
+the sigmas compare like with like. Sizes are W/L in um. The matchline load
+is what the latch adds to ml during evaluation (small signal, typ, sclk
+low), and the sense path runs from rsl to the replica latch's done in the
+senseclk bench at slow_cold.
+
+========== ======== ======== ====== ======= ================ ======== ==========
+Latch      xi1, xi2 xc1, xc2 Sigma  Mean    Mean -/+ 3 sigma ml load  Sense path
+========== ======== ======== ====== ======= ================ ======== ==========
+before     2.0/0.3  1.2/0.25 11.24  -0.70   -34.4, +33.0     3.25 fF  1.177 ns
+attempt 1  4.0/0.3  1.2/0.25 8.96   -0.98   -27.9, +25.9     5.93 fF  1.212 ns
+attempt 2  2.0/0.3  2.4/0.25 8.91   -0.30   -27.0, +26.4     3.25 fF  1.212 ns
+attempt 3  4.0/0.3  2.4/0.25 6.88   -0.61   -21.2, +20.0     5.93 fF  1.236 ns
+========== ======== ======== ====== ======= ================ ======== ==========
+
+Sigma, mean and the three-sigma figures are in mV. With 20 mV at the input
+the decision (sclk to done at slow_cold) took 574 and 547 ps before, and 587
+and 547 ps with attempt 3, for a match and a miss. The cost of attempt 3 is
+in the sense path: 20 ps more on the replica matchline fall and 38 ps more
+in the replica latch, whose input is large. Attempts 1 and 2 each meet 30 mV
+on the schematic by about 3 mV only, less than a 40-sample sigma moves when
+the draws change (about 10 %), so we take attempt 3. The wider input pair
+leaves the systematic offset at typ within 0.4 mV of zero with the same
+reference filter. The drawn core with these sizes passes the kit's DRC and
+LVS, measures 354.6 um2 against 325.6 um2, and its extracted latch gave a
+sigma of 7.05 mV, a mean of +2.17 mV and -19.0 and +23.3 mV at three sigma
+(offset bench, typ, 40 samples, with the MIM filter).
+
+Reference capacitor on the transistor corner
+--------------------------------------------
+
+The MIM of lm_vrefrc followed the capacitor corner while the matchline
+followed the transistors, which moved every sample by -8.0 mV at ss with
+bcs passives and by +10.4 mV at ff with wcs passives. Attempt 3 doubles
+the kick and with it this shift (-12.5 and +16.6 mV). We replaced the MIM
+with an NMOS gate in inversion (2.0 by 1.53 um, source, drain and bulk on
+vss), whose length was set for zero offset at typ (1.3 mV for each fF).
+The offset bench without mismatch gave these figures in mV, for the latch
+before resizing and with attempt 3.
+
+============== ======= ======= =========== ===========
+Corner         MIM     NMOS    MIM, 3      NMOS, 3
+============== ======= ======= =========== ===========
+typ            -0.22   -0.12   -0.32       -0.27
+slow_cold      +2.91   -2.27   +4.66       -3.83
+slow_bcs       -5.05   -1.88   -7.79       -2.95
+fast_cold_high -5.05   +3.69   -8.13       +5.98
+fast_wcs       +5.30   +3.44   +8.47       +5.59
+slow_hot       +2.95   -3.59   +4.76       -5.79
+fast_hot       -2.95   +4.71   -5.49       +6.08
+============== ======= ======= =========== ===========
+
+The passive corner now moves the offset by less than 1 mV. The gate
+follows the oxide corner instead (3.5 % less capacitance at ss and 6 % more
+at ff), which leaves up to 6.1 mV between corners. The NMOS draws 3.8 nA of
+gate current from vref at fast_hot (0.35 nA at typ), 64 nA for the 17
+latches, and takes 3.1 um2 of gate area beside each latch where the MIM sat
+in the metal stack. With attempt 3 and the NMOS filter, 40 samples gave a
+sigma of 8.02 mV and -23.2 and +25.0 mV at three sigma. The added device
+takes its own draws, so these samples differ from the others (correlation
+0.24).
+
 Operating point of the preloaded array
 --------------------------------------
 
@@ -407,6 +512,19 @@ empty, and brings the cell from 388 um2 to 287 um2 and its wiring from
 49.8 fF to 36.2 fF (outa 7.5 to 5.9 fF, sa 5.8 to 3.1 fF, nd 4.8 to
 2.2 fF, qb 6.1 to 2.8 fF). The search deck then gave 2.840 ns at slow_cold
 (100 ps step) on that layout with the present array.
+
+The third layout left three matched pairs nearer the well edge than the
+3 um that the architecture asks for (xr3 and xr4 at 1.58 um, xan and xbn at
+0.42 um, xap and xbp at 1.2 um). The output inverters are now split into an
+NMOS row in a gap of the vss rail and a PMOS row 3.05 um inside the well,
+joined by about 7 um of Metal1 on sa and sb, and xr3 and xr4 close the ends
+of the load rows. Every finger of every matched device now sits at least
+3.05 um from every well edge, all seven pairs still measure equal, and the
+cell grew from 287 um2 to 326 um2 (``signoff run`` of the lm_mlsense
+configuration). The systematic offset moved from -0.85 to 2.47 mV to -1.88
+to 6.91 mV over the four corners, because sb now couples more into outa than
+sa does into outb. Three contact and stub variants on copies gave 7.6 to
+12.9 mV or a wider spread and were not kept.
 
 Line drivers 1.5 times larger in lm_senseclk's sense-clock buffer gained
 about 26 ps at slow_cold on the schematic with the extracted wiring added by
@@ -479,6 +597,39 @@ against 12 nA for the old one), the wake bench at fast_hot gives 2.736 uA
 10 % of margin needs. The inputs that still reach always-on gates are we,
 waddr, search and rst_n, and the datasheet asks for the first three to be
 held low and rst_n high in power-down, as the bench holds them.
+
+To find the rest we split the macro's vdd into one ammeter for each
+always-on block in a copy of the CI run's wake deck at fast_hot (commit
+5fbec52, quiet window 130 to 230 ns). It drew 2.759 uA in all: the
+controller 1.425 uA, the array 1.148 uA, the header 0.158 uA and the wake
+detector 0.028 uA. A copy of the controller power deck with one ammeter on
+each of the controller's 127 cells (fast_hot, ten clk periods in ASLEEP)
+spread its share over all of them: the twelve flops draw 39 to 61 nA each
+(0.56 uA in all) and no other cell more than 36 nA. The clock pin gate, with
+clk toggling on its upper NMOS, draws 4 nA averaged over whole clk periods.
+No single cell of the controller is worth resizing.
+
+In the array the bit lines sit within 25 mV of vss in power-down, so of the
+four access devices of each cell the two on the nodes that store a 1 have the
+full supply across them. That is 512 devices at 1.07 nA each at fast_hot,
+about half of the array's share, and at narrow width a 0.15 um device leaks
+as much as a 0.3 um one (1.11 nA). We made three attempts, each with the wake
+bench at fast_hot on the drawn core (``signoff sim`` on a configuration copy):
+
+1. A footer NMOS on vddv under the bit-line pull-downs of each lm_wdrv, so
+   that the bit lines could float up in power-down. They stayed near vss,
+   held by the access devices of the nodes that store a 0, and the array's
+   share rose to 1.224 uA (copy of the CI run's deck). Taken back.
+2. Each access device as two 0.3 um devices in series. Two in series leak
+   0.28 nA at fast_hot (one device 1.07 nA, ``op`` of single devices). The
+   wake bench gave 2.528 uA, but the wordline carries twice the gate, and the
+   write bench's hold margin fell from 26 to 49 ps to 2 to 8 ps (sf_cold,
+   slow_cold, fast_hot).
+3. Each access device as two 0.15 um devices in series (0.34 nA), which load
+   the wordline as one 0.3 um device did. The wake bench gives 2.563 uA at
+   fast_hot, 14.6 % under the limit, and the write bench writes every state
+   at all five corners with a hold margin of 24 to 43 ps and a flip time of
+   0.30 to 0.76 ns. This is the committed cell.
 
 Latches firing during the wake ramp
 -----------------------------------
@@ -595,10 +746,29 @@ with 'timestep too small' at vdd at 63.6 ns. slow_cold ran all 52 points and
 flagged 30, each with the same finding: the eight matching flags of the
 bench's stand-in (a latch that park clears, behind a buf_1 on vddv) are still
 at up to 0.135 V, above 0.1 vdd, 0.5 ns after park rises, the settling time
-that the check allows. They reach 0 V within the next nanosecond. In the
-macro, park pulls each flag low inside lm_mlsense instead. No point showed
-a park pulse, a cut go or a missing search. The slow_cold findings and the
-fast_hot point that did not run are listed.
+that the check allows. They reach 0 V within the next nanosecond. No point
+showed a park pulse, a cut go or a missing search.
+
+The slow_cold findings were a 9 ps miss read off a coarse time step. With
+reltol at 1e-4 the same point reaches 0.1 vdd 471 ps after park (509 ps
+before, with a median step of 61 ps about the edge), and the fast_hot point
+runs as well; it had stopped as the stand-in's strobe fell into its 17
+buffers. The sweep tool now copies the deck with the netlists and gives
+every row the hash of both. Case c then passed all 52 points at slow_cold
+and at fast_hot (``tools/sweep_ctrl_power.py``, case c, one deck and one
+netlist set for each corner). Cases a and b were not rerun on this
+controller.
+
+The same question put to the macro's own flag stage found a fault in
+lm_mlsense. With vddv held, as it is from PARK until the header goes off,
+the 0.3 um park clamp on q could not pull q below the SR latch's trip
+against its pull-ups at slow_cold and sf_cold: q stayed near 0.65 V and the
+flag high until the header went off about 10 ns later (one latch with its
+pin load, park from the controller's buffer, HEAD cell). xkq is now
+0.45 um, the widest that keeps the gate 0.3 um from the pSD of the vss strap
+above it. The flag then falls to 0.1 vdd within 379 ps of park at slow_cold,
+329 ps at sf_cold, 368 ps at slow_hot, 221 ps at typ and 160 ps at fast_hot
+(same deck, final cell with vddv held).
 
 The reset test in Icarus found that the armed loop of the go latch powers up
 unknown when search is held through reset, which left go unknown. seen is now
@@ -630,7 +800,36 @@ width. The model then read 1.936 ns and the transistors 1.959 ns, so the
 locked agreement row stays met and the project's own row on the model's
 typical search time (1.8 ns, the specification's typical target) catches it.
 The bench's sense deck also found the replica stack drawing 23.6 % more
-current than a real one-bit-miss stack at typ; it is listed.
+current than a real one-bit-miss stack at typ (next note).
+
+Replica against a one-bit miss
+------------------------------
+
+The replica's miss device and the missing device of a real row are the same
+size on the same search line, yet the replica's stack drew 23.6 % more
+current during the fall (model bench sense deck, typ, CI run of 5fbec52).
+The same deck with the storage node saved shows the cause. The gate of a real
+row's data device is a storage node held by a 0.15/1.0 um pull-up, and as its
+stack and matchline fall the node is pulled down by the device's own gate
+capacitance, from 1.20 V to 1.07 V at typ, and recovers only over the next
+nanoseconds. The replica's data gate is tied to vdd and does not move. The
+replica therefore trips the sense clock while a one-bit-miss row is still
+higher than the replica's trip level, which costs miss-side margin and gains
+time.
+
+We tried a replica whose miss device sits on a node built as a stored 1 (the
+cell's pull-up, the node's other devices and its access junction, with the
+complement tied to vss) in the search deck at slow_cold with a 5 ps step, as
+a copy of the CI run's deck. The search time rose from 2.795 ns to
+2.879 ns (84 ps, of which 72 ps in the replica's fall to half rail), and a
+one-bit miss sat 623 mV below its reference at the sense instant instead of
+555 mV. The miss side keeps more than twice the match side's 210 mV either
+way, while the search time has 0.15 ns left against 3.0 ns at slow_cold, so
+the replica stays tied. The lead of the replica is part of every margin
+figure of the macro and search benches, which simulate real rows against it
+at every corner. Both decks still had the cell's single 0.3 um access
+devices. The stacked access devices of the power-down note put less junction
+on the storage node, so its dip and the replica's lead grow a little.
 
 Controller bench and flow
 -------------------------
@@ -693,6 +892,30 @@ but the macro gives no sign of the drop. A request latch that holds a
 pending search until go is set would serve these points; it was not built.
 The sweep over 0 to 3 ns in 0.1 ns steps at three corners (96 runs, about
 14 CPU hours) was not run.
+
+On the final controller and the stacked-access cell we ran the edge of the
+release at slow_cold (``tools/sweeps.py wake-sweep``, offsets 1.55 to 1.85 ns,
+every point on one netlist hash). The reference run, whose search is held,
+raises go 1.93 ns after wake_ok. Searches falling 1.55 to 1.75 ns after
+wake_ok were dropped, with go at most 0.09 mV high at 1.55 ns and 10 mV at
+1.75 ns. From 1.76 ns on every search was
+served with all 32 flags right, but the go latch, set by a pulse that
+search cut short, took longer to resolve as the fall came nearer the edge:
+
+=========================  ========  ========  ========  ========  =========
+search fall after wake_ok  1.76 ns   1.77 ns   1.78 ns   1.79 ns   held
+=========================  ========  ========  ========  ========  =========
+go past half rail          2.14 ns   2.00 ns   1.96 ns   1.95 ns   1.93 ns
+sleep to valid (t_wake)    7.854 ns  7.605 ns  7.557 ns  7.540 ns  7.517 ns
+=========================  ========  ========  ========  ========  =========
+
+At 1.76 ns go crept from 0.57 V to 0.94 V over 0.3 ns before it settled.
+Nearer the edge the latch can hang longer, so a search that falls in this
+window is served late, dropped, or started by a slow go edge. The datasheet's
+rule (search and key held until valid) keeps every search out of it. A
+request latch that catches the rising edge of search and holds it until go
+is set would close the window and was not built, since it changes the
+controller after its power sweep.
 
 Crossings of the ranges
 -----------------------

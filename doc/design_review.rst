@@ -89,10 +89,11 @@ Findings
        by completion. The key latch closes on go.
      - wake bench: the pending search falls 6.5 ns after sleep, which is
        after go and before valid at slow_cold and slow_hot, and its flags are
-       checked at every corner. ``make wake-sweep`` moves the fall: no
-       point gave a partial go, but a search that falls before go is
-       released is dropped without a valid (design notes). The full sweep
-       was not run; listed.
+       checked at every corner. ``make wake-sweep`` moves the fall: a
+       search that falls before go is released is dropped without a valid,
+       and one that falls within about 0.05 ns after it is served with a
+       slow go (design notes). The datasheet requires search held until
+       valid. The full sweep was not run; listed.
    * - DR8
      - Writes on the first clk edges after sleep falls are dropped silently.
      - serious
@@ -222,8 +223,9 @@ Findings
      - The write drivers moved to the gated rail, so wdata and wcare no
        longer change the figure; we, waddr and search must be held low and
        rst_n high in power-down, as the datasheet states and the wake bench
-       holds them. 10 % of margin is not reached (2.77 uA at fast_hot with
-       the present controller, ``signoff sim``); listed.
+       holds them. The cell's access devices are stacked pairs, which cut
+       the array's leakage: 2.563 uA at fast_hot (``signoff sim``), 14.6 %
+       under the limit.
      - wake bench, sleep_current row at fast_hot.
    * - FC8
      - A key bit that arrives after go is lost silently.

@@ -10,32 +10,32 @@ SIZES = {
     "lm_mlsense": {
         "xpre": (0.6, 0.13, 1),   # precharge, 100 uA/um at slow_hot
         "xt": (1.5, 0.13, 2),     # tail, 1.5 um for a faster decision, one finger each side of the middle
-        "xi1": (2.0, 0.3, 4),     # input pair, 0.6 um2 for 5 mV of Vth sigma each, two fingers in each row
-        "xi2": (2.0, 0.3, 4),
-        "xc1": (1.2, 0.25, 2),    # cross-coupled NMOS, L=0.25 against length mismatch, one finger in each row
-        "xc2": (1.2, 0.25, 2),
-        "xcd1": (1.2, 0.25, 2),   # off gates closing the xc row
-        "xcd2": (1.2, 0.25, 2),
-        "xcdo": (1.2, 0.25, 2),
+        "xi1": (4.0, 0.3, 4),     # input pair, 1.2 um2 for 3.6 mV of Vth sigma each, two fingers in each row
+        "xi2": (4.0, 0.3, 4),
+        "xc1": (2.4, 0.25, 2),    # cross-coupled NMOS, L=0.25 against length mismatch, one finger in each row
+        "xc2": (2.4, 0.25, 2),
+        "xcd1": (2.4, 0.25, 2),   # off gates closing the xc row
+        "xcd2": (2.4, 0.25, 2),
+        "xcdo": (2.4, 0.25, 2),
         "xl1": (1.2, 0.25, 2),    # cross-coupled PMOS, one finger in each row
         "xl2": (1.2, 0.25, 2),
         "xr1": (0.4, 0.13, 2),    # reset switches, 100 uA/um at slow_hot, one finger in each of two mirrored rows
         "xr2": (0.4, 0.13, 2),
         "xr3": (0.4, 0.13, 2),
         "xr4": (0.4, 0.13, 2),
-        "xan": (0.45, 0.13, 2),   # output inverters, FO2.4, one finger each half
-        "xap": (0.9, 0.13, 2),
+        "xan": (0.45, 0.13, 2),   # output inverters, FO1.7, one finger each half
+        "xap": (1.8, 0.13, 2),    # wide, since sa and sb rise on a decision
         "xbn": (0.45, 0.13, 2),
-        "xbp": (0.9, 0.13, 2),
-        "xqn1": (0.6, 0.13, 1),   # SR latch at twice the unit size, so that flags lead valid at fast_hot
+        "xbp": (1.8, 0.13, 2),
+        "xqn1": (0.9, 0.13, 1),   # SR latch, sized for a miss: sb clears q, then qb rises through xbp1 and xbp2
         "xqn2": (0.6, 0.13, 1),
-        "xqp1": (1.2, 0.13, 1),
-        "xqp2": (1.2, 0.13, 1),
+        "xqp1": (0.9, 0.13, 1),
+        "xqp2": (0.9, 0.13, 1),
         "xbn1": (0.6, 0.13, 1),
-        "xbn2": (0.6, 0.13, 1),
-        "xbp1": (1.2, 0.13, 1),
-        "xbp2": (1.2, 0.13, 1),
-        "xfn": (1.0, 0.13, 2),    # flag inverter, FO2.7 on qb
+        "xbn2": (0.3, 0.13, 1),
+        "xbp1": (1.8, 0.13, 1),
+        "xbp2": (1.8, 0.13, 1),
+        "xfn": (1.0, 0.13, 2),    # flag inverter, FO1.9 on qb
         "xfp": (2.0, 0.13, 2),
         "xdn1": (0.8, 0.13, 1),   # done NOR on sa and sb
         "xdn2": (0.8, 0.13, 1),
@@ -43,10 +43,10 @@ SIZES = {
         "xdp2": (0.6, 0.13, 1),
         "xon": (1.0, 0.13, 2),    # done driver
         "xop": (2.0, 0.13, 2),
-        "xkq": (0.3, 0.13, 1),    # park clamps, 194 uA/um at slow_hot
+        "xkq": (0.45, 0.13, 1),    # park clamps, 194 uA/um at slow_hot; xkq against the SR pull-ups
         "xkf": (0.3, 0.13, 1),
         "xkd": (0.3, 0.13, 1),
-        "xid": (2.0, 0.3, 4),     # off end gates of the input rows, one xi finger each
+        "xid": (4.0, 0.3, 4),     # off end gates of the input rows, one xi finger each
     },
     "lm_senseclk": {
         "xdp": (3.0, 0.13, 2),    # detector pull-up, wide against the long pull-down: trip near 0.55 vddv at slow
@@ -645,21 +645,39 @@ def mlsense():
     drop(cross_b, 2, "outa", exits[1])
     drop(cross_b, 3, "outb", exits[1])
     rail_n = (exits[1] + 0.35, exits[1] + 0.83)
+
+    # OUTPUT INVERTER NMOS
+    # A outside and B inside on each half, in the gap of the vss rail. The row's sources and the end
+    # sources of the cross-coupled row meet on a strap under it, which joins the rail on both sides.
+    an, bn, ap, bp = device("xan", "outa"), device("xbn", "outb"), device("xap", "outa"), device("xbp", "outb")
+    halves = (-1.85, 0.25)
+    inverters_n = [Row(drawing, "n", x0, rail_n[0], "bottom", items) for x0, items in zip(halves, (
+        [Region("sa", 0.45), an, Region("vss", 0.44), bn, Region("sb", 0.45)],
+        [Region("sb", 0.45), bn, Region("vss", 0.44), an, Region("sa", 0.45)]))]
+    strap = (exits[1] + 0.01, exits[1] + 0.17)
     for index in (0, 5):
-        strip(cross_b, index, high=rail_n[0] + 0.1)
+        strip(cross_b, index, high=strap[1])
+    for side in (-1, 1):
+        drawing.box(METAL1, side * 0.97, strap[0], side * 2.4, strap[1])
+        drawing.box(METAL1, side * 2.2, strap[0], side * 2.4, rail_n[0] + 0.1)
+    for row in inverters_n:
+        for region in row.strips("vss"):
+            drawing.m1v(region["x"], strap[0], region["high"])
 
     # LOGIC BAND
     # NMOS below and PMOS above the well edge, in columns that share their gate poly across the gap.
-    # The edge keeps 3.05 um from the upper cross-coupled row. Each net runs on one Metal2 level
+    # The edge keeps 3.05 um from the output inverters' NMOS gates. Each net runs on one Metal2 level
     # in the gap, and every input contact sits on its own net's level.
-    edge = cross_b.high + 3.05
-    y_n = rail_n[1] + 0.24 + 0.8
+    edge = snap(max(one["high"] for row in inverters_n for one in row.gates) + 3.05)
+    y_n = edge - 0.38
     levels = [y_n + 0.33 + 0.46 * step for step in range(3)]
     y_p = levels[-1] + 0.33
-    rail_p = (y_p + 1.2 + 0.32, y_p + 1.2 + 0.8)
+    band = max(sizes[name][0] / sizes[name][2] for name in ("xqp1", "xqp2", "xbp1", "xbp2", "xfp", "xdp1", "xdp2",
+                                                            "xop"))   # tallest PMOS finger in the band
+    rail_p = (y_p + band + 0.32, y_p + band + 0.8)
     stops = {}
 
-    def column(x0, n_items, p_items, rail=True):
+    def column(x0, n_items, p_items):
         n = Row(drawing, "n", x0, y_n, "top", n_items)
         p = Row(drawing, "p", x0, y_p, "bottom", p_items)
         for lower in n.gates:
@@ -668,7 +686,7 @@ def mlsense():
                 drawing.box(POLY, lower["x0"], lower["y0"], lower["x1"], upper[0]["y1"])
         for region in n.strips("vss"):
             drawing.m1v(region["x"], rail_n[1] - 0.1, region["high"])
-        for region in p.strips("vddv") if rail else []:
+        for region in p.strips("vddv"):
             drawing.m1v(region["x"], region["low"], rail_p[0] + 0.1)
         return n, p
 
@@ -706,41 +724,32 @@ def mlsense():
              "sb": levels[2]}
     spacing = 0.25                # between columns
 
-    # output inverters, A outside and B inside on each half; sa and sb leave on the outer and inner drains
-    an, bn, ap, bp = device("xan", "outa"), device("xbn", "outb"), device("xap", "outa"), device("xbp", "outb")
-    inverters = [column(-1.85, [Region("sa", 0.45), an, Region("vss", 0.44), bn, Region("sb", 0.45)],
-                        [Region("sa", 0.45), ap, Region("vddv", 0.44), bp, Region("sb", 0.45)], rail=False),
-                 column(0.25, [Region("sb", 0.45), bn, Region("vss", 0.44), an, Region("sa", 0.45)],
-                        [Region("sb", 0.45), bp, Region("vddv", 0.44), ap, Region("sa", 0.45)], rail=False)]
-    for n, p in inverters:
+    # OUTPUT INVERTER PMOS
+    # 3.05 um into the well, as far as the NMOS sit below its edge. sa and sb run on Metal1 from the
+    # outer and inner NMOS drains up to the PMOS drains above them.
+    inverters_p = [Row(drawing, "p", x0, edge + 3.05, "bottom", items) for x0, items in zip(halves, (
+        [Region("sa", 0.45), ap, Region("vddv", 0.44), bp, Region("sb", 0.45)],
+        [Region("sb", 0.45), bp, Region("vddv", 0.44), ap, Region("sa", 0.45)]))]
+    for n, p in zip(inverters_n, inverters_p):
         output(n, p, "sa", track["sa"])
         output(n, p, "sb", track["sb"])
-    # outa meets the outer gates on Metal2 under the NMOS row, outb the inner gates on a poly bar over
-    # the PMOS row, so that neither runs beside the gap's levels
-    (n_left, p_left), (n_right, p_right) = inverters
-    y_outa = y_n - 0.65
-    for one, side in ((n_left.gates[0], -1), (n_right.gates[1], 1)):
-        to_poly(drawing, one, y_outa)
-        x = side * 1.65
-        drawing.box(POLY, min(one["x0"], x - 0.15), y_outa - 0.15, max(one["x1"], x + 0.15), y_outa + 0.15)
-        gate_via(x, y_outa)
-    drawing.m2h(y_outa, -1.65, 1.65)
-    riser("outa", y_outa)
-    y_outb = y_p + 0.8
-    for one in (p_left.gates[1], p_right.gates[0]):
-        to_poly(drawing, one, y_outb)
-    drawing.box(POLY, p_left.gates[1]["x0"], y_outb - 0.15, p_right.gates[0]["x1"], y_outb + 0.15)
-    gate_via(0.4, y_outb)
-    drawing.m2h(y_outb, 0.4, riser_x["outb"] + 0.2)
-    riser("outb", y_outb)
+    # outb meets the inner gates and outa the outer gates on two poly bars on the side of each row
+    # away from its supply. The contacts sit between the drain strips and stub out to the risers.
+    for (left, right), sign in ((inverters_n, 1), (inverters_p, -1)):
+        base = left.high if sign > 0 else left.low
+        for gates, net, x, y in (([left.gates[1], right.gates[0]], "outb", 0.0, base + sign * 0.35),
+                                 ([left.gates[0], right.gates[1]], "outa", -1.05, base + sign * 0.85)):
+            poly_bar(drawing, gates, y)
+            drawing.poly_contact(x, y)
+            drawing.box(METAL1, x - 0.105, y - 0.215, x + 0.105, y + 0.215)
+            stub(net, x, y)
     # Off poly in the middle and just outside each inverter row gives every inverter gate the same
-    # neighbours, 0.52 um away, whatever the columns beside it. The outer pieces in the NMOS row sit
-    # high, clear of the outa contacts under it.
-    for one, low, high in ((n_left.gates[1], -0.05, 0.65), (p_left.gates[1], -0.35, 0.35)):
-        middle = (one["low"] + one["high"]) / 2
+    # neighbours, 0.52 um away.
+    for row in (inverters_n[0], inverters_p[0]):
+        middle = (row.gates[1]["low"] + row.gates[1]["high"]) / 2
         drawing.box(POLY, -0.18, middle - 0.13, 0.18, middle + 0.13)
         for side in (-1, 1):
-            drawing.box(POLY, side * 1.92, middle + low, side * 2.05, middle + high)
+            drawing.box(POLY, side * 1.92, middle - 0.35, side * 2.05, middle + 0.35)
 
     # q = NOR(sb, qb), drawn mirrored, so that its qb input faces the qb NOR and its sb input the
     # inverters. Both inputs take the same level, so the middle is 0.1 um wider to keep them apart.
@@ -791,23 +800,27 @@ def mlsense():
     drawing.pin(METAL1, METAL1_PIN, "flag", flag_pin - 0.08, y_n - 0.5, flag_pin + 0.08, y_n)
     drawing.pin(METAL2, METAL2_PIN, "done", done_drain["x"] - 0.5, track["done"] - 0.1, done_drain["x"], track["done"] + 0.1)
     for x0, x1 in ((left - PSD_ACTIV, -1.85), (1.85, right + PSD_ACTIV)):
-        drawing.box(PSD, x0, y_p - PSD_GATE, x1, y_p + 1.2 + PSD_GATE)
-    drawing.box(PSD, -0.25, y_p - PSD_GATE, 0.25, y_p + 0.45 + PSD_GATE)
+        drawing.box(PSD, x0, y_p - PSD_GATE, x1, y_p + band + PSD_GATE)
 
     # CROSS-COUPLED PMOS
-    # One 0.6 um finger of each per row, mirrored, with the output reset switches closing both rows.
-    # xl and xr share their drains, and their sources meet in the middle and at the ends.
+    # One 0.6 um finger of each per row, mirrored, with the reset switches closing both rows: xr1 and
+    # xr2 on the loads' drains, xr3 and xr4 outside them on p1 and p2. The sources meet between the
+    # resets and in the middle. The rows sit over the inverter PMOS, clear of its source jogs.
     l1, l2 = device("xl1", "outb"), device("xl2", "outa")
     r1, r2 = device("xr1", "sclk"), device("xr2", "sclk")
+    r3, r4 = device("xr3", "sclk"), device("xr4", "sclk")
     middle = Region("vddv", 0.6)      # room for the poly crossing between the gates
-    # The PMOS rail stops short of the middle, so the loads sit 3.05 um over the edge.
-    y_loads = edge + 3.05
-    loads_a = centred(drawing, "p", y_loads, "bottom", ["vddv", r1, Region("outa", 0.44), l1, middle, l2, Region("outb", 0.44), r2, "vddv"])
+    y_jog = inverters_p[0].high + 0.3
+    y_loads = inverters_p[0].high + 0.6
+    loads_a = centred(drawing, "p", y_loads, "bottom", ["p1", r3, "vddv", r1, Region("outa", 0.44), l1, middle, l2,
+                                                         Region("outb", 0.44), r2, "vddv", r4, "p2"])
     y_la = loads_a.high + 0.35
     y_lb = y_la + 0.85
-    loads_b = centred(drawing, "p", y_lb + 0.35, "bottom", ["vddv", r2, Region("outb", 0.44), l2, middle, l1, Region("outa", 0.44), r1, "vddv"])
-    # pSD over the loads reaches down to the logic band's, so that the two never leave a narrow notch
-    drawing.box(PSD, -2.0, y_p + 1.2, 2.0, loads_a.high)
+    loads_b = centred(drawing, "p", y_lb + 0.35, "bottom", ["p2", r4, "vddv", r2, Region("outb", 0.44), l2, middle, l1,
+                                                              Region("outa", 0.44), r1, "vddv", r3, "p1"])
+    # pSD over the inverters and the loads reaches down to the logic band's, so that none of them
+    # leaves a narrow notch
+    drawing.box(PSD, -2.03, inverters_p[0].low - PSD_GATE, 2.03, loads_a.high)
     # outa crosses on poly here and outb on Metal2, the other way round from the lower cross-coupled
     # pair, so that neither output carries both Metal2 crossings
     outb_low, outb_high, _ = crossing(loads_a, loads_b, y_la, y_lb, "outa", "middle", ("xl1", "xl2"))
@@ -822,81 +835,66 @@ def mlsense():
     # drains: the lower row's straight up to the risers above them, the upper row's across on two levels
     y_a_mid, y_b_mid = (loads_a.low + loads_a.high) / 2, (loads_b.low + loads_b.high) / 2
     y_over = loads_b.high + 0.35
-    for index, net in ((1, "outa"), (3, "outb")):
+    for index, net in ((2, "outa"), (4, "outb")):
         x = loads_a.regions[index]["x"]
         strip_via(x, y_a_mid)
         drawing.box(METAL2, x - 0.19, y_a_mid - 0.19, x + 0.19, y_a_mid + 0.19)
         riser(net, y_a_mid)
-    strip_via(loads_b.regions[3]["x"], y_b_mid)
-    drawing.m2h(y_b_mid, riser_x["outa"], loads_b.regions[3]["x"])
+    strip_via(loads_b.regions[4]["x"], y_b_mid)
+    drawing.m2h(y_b_mid, riser_x["outa"], loads_b.regions[4]["x"])
     riser("outa", y_b_mid)
-    strip(loads_b, 1, high=y_over + 0.145)
-    drawing.via1(loads_b.regions[1]["x"], y_over)
-    drawing.m2h(y_over, loads_b.regions[1]["x"], riser_x["outb"])
+    strip(loads_b, 2, high=y_over + 0.145)
+    drawing.via1(loads_b.regions[2]["x"], y_over)
+    drawing.m2h(y_over, loads_b.regions[2]["x"], riser_x["outb"])
     riser("outb", y_over)
 
-    # reset gates: the end gates of the two rows are joined across the gap and reached on Metal4
-    # from contacts just outside the rows
+    # p1 and p2 drains of the end resets: the lower row's straight out to the risers beside them, the
+    # upper row's across the cell over it, on two Metal2 levels
+    for index, net in ((0, "p1"), (6, "p2")):
+        x = loads_a.regions[index]["x"]
+        strip_via(x, y_a_mid)
+        drawing.m2h(y_a_mid, *sorted((x, riser_x[net])))
+        riser(net, y_a_mid)
+    for index, net, y in ((6, "p1", y_over + 0.45), (0, "p2", y_over + 0.9)):
+        x = loads_b.regions[index]["x"]
+        strip(loads_b, index, high=y + 0.145)
+        drawing.via1(x, y)
+        drawing.m2h(y, *sorted((x, riser_x[net])))
+        riser(net, y)
+
+    # reset gates: the two reset gates at each end of a row are joined to the other row's across the
+    # gap and reached on Metal4 from contacts just outside the rows. The Metal3 pads there are narrow,
+    # to keep their space to the p1 and p2 risers.
     y_tie = (y_la + y_lb) / 2
     reach_x = loads_a.x1 + 0.26
-    for index, side in ((0, -1), (3, 1)):
-        one, other = loads_a.gates[index], loads_b.gates[index]
-        drawing.box(POLY, one["x0"], one["y1"], one["x1"], other["y0"])
-        drawing.box(POLY, min(one["x0"], side * reach_x - 0.15), y_tie - 0.15, max(one["x1"], side * reach_x + 0.15), y_tie + 0.15)
+    for indices, side in (((0, 1), -1), ((4, 5), 1)):
+        for index in indices:
+            one, other = loads_a.gates[index], loads_b.gates[index]
+            drawing.box(POLY, one["x0"], one["y1"], one["x1"], other["y0"])
         x = side * reach_x
+        ends = [loads_a.gates[index] for index in indices]
+        drawing.box(POLY, min([x - 0.15] + [one["x0"] for one in ends]), y_tie - 0.15,
+                    max([x + 0.15] + [one["x1"] for one in ends]), y_tie + 0.15)
         drawing.poly_contact(x, y_tie)
         drawing.via1(x, y_tie, m2="v")
         drawing.via2(x, y_tie, m2="v", m3="v")
         drawing.via3(x, y_tie, m3="v", m4="h")
         drawing.box(METAL1, x - 0.105, y_tie - 0.215, x + 0.105, y_tie + 0.215)
         drawing.box(METAL2, x - 0.19, y_tie - 0.19, x + 0.19, y_tie + 0.19)
-        drawing.box(METAL3, x - 0.19, y_tie - 0.19, x + 0.19, y_tie + 0.19)
+        drawing.box(METAL3, x - 0.1, y_tie - 0.375, x + 0.1, y_tie + 0.375)
     drawing.hline(METAL4, y_tie, -reach_x - 0.145, reach_x + 0.145, 0.2)
     reach["sclk"] = (reach["sclk"][0], max(reach["sclk"][1], y_tie))
 
-    # P1 AND P2 RESET SWITCHES
-    # One finger of each per row, mirrored, with all four gates on one poly bar between the rows. The
-    # upper row's drains go straight out to the risers, the lower row's cross over, p1 on Metal2 along
-    # the bar and p2 on Metal3 through the row.
-    third, fourth = device("xr3", "sclk"), device("xr4", "sclk")
-    resets_a = centred(drawing, "p", y_over + 0.145 + 0.18 + 0.05, "bottom", ["p2", fourth, "vddv", third, "p1"])
-    y_bar = resets_a.high + 0.35
-    resets_b = centred(drawing, "p", y_bar + 0.35, "bottom", ["p1", third, "vddv", fourth, "p2"])
-    for one in resets_a.gates + resets_b.gates:
-        to_poly(drawing, one, y_bar)
-    # sclk comes up on poly from the upper load row's left end gate, which saves a via stack here
-    end_gate = loads_b.gates[0]
-    drawing.box(POLY, end_gate["x0"], end_gate["y1"], end_gate["x1"], resets_b.high + ENDCAP)
-    drawing.box(POLY, end_gate["x0"], y_bar - 0.15, resets_a.gates[1]["x1"], y_bar + 0.15)
-    drawing.m1v(0, resets_a.low, resets_b.high)
-    drawing.box(PSD, resets_a.x0 - PSD_ACTIV, loads_b.high, resets_a.x1 + PSD_ACTIV, resets_b.high + PSD_GATE)
-    y_b_reset = (resets_b.low + resets_b.high) / 2
-    for index, net in ((0, "p1"), (2, "p2")):
-        strip_via(resets_b.regions[index]["x"], y_b_reset)
-        drawing.m2h(y_b_reset, *sorted((resets_b.regions[index]["x"], riser_x[net])))
-        riser(net, y_b_reset)
-    x = resets_a.regions[2]["x"]
-    strip(resets_a, 2, high=y_bar + 0.145)
-    drawing.via1(x, y_bar)
-    drawing.m2h(y_bar, riser_x["p1"], x)
-    riser("p1", y_bar)
-    x, y_a_reset = resets_a.regions[0]["x"], (resets_a.low + resets_a.high) / 2
-    strip_via(x, y_a_reset)
-    drawing.via2(x, y_a_reset)
-    drawing.box(METAL2, x - 0.19, y_a_reset - 0.19, x + 0.19, y_a_reset + 0.19)
-    drawing.hline(METAL3, y_a_reset, x - 0.145, riser_x["p2"] + 0.1, 0.2)
-    reach["p2"] = (min(reach["p2"][0], y_a_reset), max(reach["p2"][1], y_a_reset))
-
-    # sources: the middle ones and the ends climb to the top rail, the ends taking the inverters'
-    # PMOS sources with them
-    top = max(resets_b.high + 0.2 + 0.78, loads_b.high + 3.05)
+    # sources: the middle ones and those between the resets climb to the top rail, the latter taking
+    # the inverters' PMOS sources with them
+    top = loads_b.high + 3.05
     rail_top = (top - 0.78, top - 0.3)
-    for index, inverter in ((0, p_left), (4, p_right)):
-        source, end = inverter.strips("vddv")[0], loads_a.regions[index]
-        drawing.m1v(source["x"], source["low"], end["low"] - 0.2)
-        drawing.box(METAL1, min(source["x"], end["x"]) - 0.08, end["low"] - 0.45, max(source["x"], end["x"]) + 0.08, end["low"] - 0.2)
-        drawing.m1v(end["x"], end["low"] - 0.45, rail_top[0] + 0.1)
-    strip(resets_b, 1, high=rail_top[0] + 0.1)
+    for inverter, index in ((inverters_p[0], 1), (inverters_p[1], 5)):
+        source, upper = inverter.strips("vddv")[0], loads_a.regions[index]
+        drawing.m1v(source["x"], source["low"], y_jog)
+        drawing.box(METAL1, min(source["x"], upper["x"]) - 0.08, y_jog - 0.08, max(source["x"], upper["x"]) + 0.08,
+                    y_jog + 0.08)
+        drawing.m1v(upper["x"], y_jog - 0.08, rail_top[0] + 0.1)
     drawing.m1v(0, loads_a.low, rail_top[0] + 0.1)
 
     # PRECHARGE
@@ -945,12 +943,15 @@ def mlsense():
     # SUPPLIES
     x_min, x_max = left - 0.31, right + 0.31
     taps(drawing, x_min, x_max, rail_vss, "p")
-    taps(drawing, x_min, x_max, rail_n, "p", label=False)
+    taps(drawing, x_min, -2.2, rail_n, "p", label=False)
+    taps(drawing, 2.2, x_max, rail_n, "p", label=False)
     taps(drawing, x_min, -2.2, rail_p, "n", label=False)
     taps(drawing, 2.2, x_max, rail_p, "n", label=False)
     taps(drawing, x_min, x_max, rail_top, "n")
     drawing.box(NWELL, x_min, edge, x_max, top)
+    # the vss rail is split round the inverters, so its right half climbs from the bottom rail on its own
     drawing.m1v(x_min + 0.3, rail_vss[1] - 0.1, rail_n[0] + 0.1, 0.3)
+    drawing.m1v(riser_x["p2"] + 0.6, rail_vss[1] - 0.1, rail_n[0] + 0.1, 0.3)
     for x in (x_min + 0.3, x_max - 0.3):
         drawing.m1v(x, rail_p[1] - 0.1, rail_top[0] + 0.1, 0.3)
     drawing.cell.flatten()

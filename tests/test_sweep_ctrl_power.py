@@ -118,6 +118,42 @@ def test_run_deck_keeps_the_corner_supply(netlists, name, vdd):
     assert [line for line in lines if line.startswith(".param vdd=")] == [f".param vdd={vdd}"]
 
 
+def test_run_deck_reads_the_snapshot_of_the_deck(tmp_path):
+    copies, cells = sweep.snapshot(tmp_path / "netlists")
+    copy = tmp_path / "netlists" / sweep.DECK.name
+    copy.write_text(copy.read_text().replace(".param t_wake=111", ".param t_wake=113"))
+    lines = sweep.run_deck([], copies, cells, {}).splitlines()
+    assert ".param t_wake=113" in lines and ".param t_wake=111" not in lines
+    assert sweep.deck_parameters(copy)["t_wake"] == 113
+
+
+def test_snapshot_drops_files_of_an_earlier_one(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "lm_old.spice").write_text("* stale\n")
+    sweep.snapshot(folder)
+    assert not (folder / "lm_old.spice").exists() and (folder / sweep.DECK.name).is_file()
+
+
+def test_fingerprints_follow_the_deck_and_every_netlist(tmp_path):
+    _, cells = sweep.snapshot(tmp_path / "netlists")
+    folder = tmp_path / "netlists"
+    deck, netlists = sweep.fingerprints(folder)
+    assert len(deck) == len(netlists) == 16 and deck != netlists
+    cells[-1].write_text(cells[-1].read_text() + "* edited\n")
+    assert sweep.fingerprints(folder) == (deck, sweep.fingerprints(folder)[1])
+    assert sweep.fingerprints(folder)[1] != netlists
+    (folder / sweep.DECK.name).write_text((folder / sweep.DECK.name).read_text() + "* edited\n")
+    assert sweep.fingerprints(folder)[0] != deck
+
+
+def test_fingerprints_without_the_deck_fail(tmp_path):
+    sweep.snapshot(tmp_path / "netlists")
+    (tmp_path / "netlists" / sweep.DECK.name).unlink()
+    with pytest.raises(sweep.SweepError, match="holds no copy of ctrl_power.sp"):
+        sweep.fingerprints(tmp_path / "netlists")
+
+
 def test_unknown_parameter_fails(netlists):
     with pytest.raises(sweep.SweepError, match="0 '.param t_phase=' lines"):
         sweep.run_deck([], *netlists, {"t_phase": 0.1})
@@ -168,6 +204,7 @@ def test_point_that_ran(tmp_path, netlists, simulator, clean_folder, monkeypatch
     monkeypatch.setenv("FAKE_RUN", str(clean_folder))
     row = run_one(tmp_path, netlists)
     assert row["status"] == "ran" and row["errors"] == "0" and row["findings"] == ""
+    assert (row["deck_sha256"], row["netlists_sha256"]) == sweep.fingerprints(netlists[1][0].parent)
     assert float(row["ready_ns"]) == pytest.approx(34.7, abs=1e-4)
     assert (tmp_path / "sweep" / "a_entry_44.8" / ".spiceinit").read_text().startswith("set num_threads=1")
 
@@ -180,6 +217,7 @@ def test_point_that_could_not_run(tmp_path, netlists, simulator, kind, status):
     simulator(kind)
     row = run_one(tmp_path, netlists)
     assert row["status"].startswith(status) and "errors" not in row
+    assert len(row["deck_sha256"]) == len(row["netlists_sha256"]) == 16
 
 
 def test_sweep_exits_non_zero_when_a_point_cannot_run(tmp_path, simulator):
@@ -208,3 +246,5 @@ def test_sweep_of_clean_points_exits_zero(tmp_path, simulator, clean_folder, mon
     assert [row["point"] for row in rows] == [point[0] for point in by_case("c")]
     assert {row["errors"] for row in rows} == {"0"}
     assert list(rows[0]) == sweep.COLUMNS
+    hashes = sweep.fingerprints(tmp_path / "ctrl_power_typ" / "netlists")
+    assert {(row["deck_sha256"], row["netlists_sha256"]) for row in rows} == {hashes}

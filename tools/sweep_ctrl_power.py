@@ -27,7 +27,8 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 FIGURES = ["errors", "go_pulses", "header_cycles", "ready_ns", "wake_ok_ns", "park_release_ns", "go_ns", "valid_ns",
            "mid_level_ns", "cpu_s_per_ns"]
-COLUMNS = ["point", "case", "parameter", "value", "t_sleep", "t_wake", "t_entry", "status"] + FIGURES + ["findings"]
+COLUMNS = (["point", "case", "parameter", "value", "t_sleep", "t_wake", "t_entry", "deck_sha256", "netlists_sha256",
+            "status"] + FIGURES + ["findings"])
 
 # Lines of an ngspice log that void a run, after the error patterns that signoff applies.
 LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -116,10 +117,13 @@ def spiceinit():
 
 # RUN DECKS
 def snapshot(folder):
-    """Copies the netlists that the deck reads into folder, so a rebuild during the sweep cannot mix them."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """Copies the deck and the netlists that it reads into folder, so an edit or a rebuild during the sweep cannot mix them."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(DECK, folder / DECK.name)
     copies = {}
-    for line in DECK.read_text().splitlines():
+    for line in (folder / DECK.name).read_text().splitlines():
         if line.lower().startswith(".include"):
             source = (DECK.parent / line.split()[1]).resolve()
             if not source.is_file():
@@ -134,9 +138,21 @@ def snapshot(folder):
     return copies, [folder / cell.name for cell in cells]
 
 
+def fingerprints(folder):
+    """(deck hash, hash of every other file) of a snapshot folder, 16 hex digits each."""
+    files = sorted(path for path in folder.iterdir() if path.is_file())
+    if DECK.name not in [path.name for path in files]:
+        raise SweepError(f"{folder} holds no copy of {DECK.name}")
+    netlists = hashlib.sha256()
+    for path in files:
+        if path.name != DECK.name:
+            netlists.update(path.name.encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+    return hashlib.sha256((folder / DECK.name).read_bytes()).hexdigest()[:16], netlists.hexdigest()[:16]
+
+
 def run_deck(header, copies, cells, parameters):
     """The deck's text with the corner header, absolute includes and the point's parameter values."""
-    lines = DECK.read_text().splitlines()
+    lines = (cells[0].parent / DECK.name).read_text().splitlines()
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL)
     body = []
     for line in lines[1:]:
@@ -156,10 +172,10 @@ def run_deck(header, copies, cells, parameters):
     return "\n".join([lines[0]] + header + includes + body) + "\n"
 
 
-def deck_parameters():
+def deck_parameters(deck=DECK):
     """Default values of the deck's numeric parameters."""
     found = {}
-    for line in DECK.read_text().splitlines():
+    for line in deck.read_text().splitlines():
         matched = re.fullmatch(r"\.param (\w+)=([-+0-9.eE]+)", line.strip())
         if matched:
             found[matched.group(1)] = float(matched.group(2))
@@ -178,10 +194,12 @@ def run_point(point, header, copies, cells, vdd, sweep):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = folder / "run.sp"
-    settings = deck_parameters() | parameters
+    snapshot_folder = cells[0].parent
+    deck_hash, netlists_hash = fingerprints(snapshot_folder)
+    settings = deck_parameters(snapshot_folder / DECK.name) | parameters
     row = {"point": name, "case": case, "parameter": parameter, "value": f"{value:g}",
            "t_sleep": f"{settings['t_sleep']:g}", "t_wake": f"{settings['t_wake']:g}",
-           "t_entry": f"{settings['t_entry']:g}"}
+           "t_entry": f"{settings['t_entry']:g}", "deck_sha256": deck_hash, "netlists_sha256": netlists_hash}
     try:
         deck.write_text(run_deck(header, copies, cells, parameters))
         (folder / ".spiceinit").write_text(spiceinit())
@@ -229,6 +247,8 @@ def main(argv=None):
         return 1
     for copy in sorted((sweep / "netlists").iterdir()):
         print(f"sweep_ctrl_power: {copy.name} sha256 {hashlib.sha256(copy.read_bytes()).hexdigest()[:16]}")
+    deck_hash, netlists_hash = fingerprints(sweep / "netlists")
+    print(f"sweep_ctrl_power: deck {deck_hash}, netlists {netlists_hash}")
 
     chosen = [point for point in points() if point[1] in arguments.cases]
     if arguments.only:

@@ -91,7 +91,7 @@ The planted faults (a replica stack drawn too weak, the write gate on ready
 dropped, a dummy gate left out of the latch's input pair, and the widths of
 the replica detector's pull-up and pull-down exchanged) are each caught in
 the same run. Both drawn cells
-pass the kit's DRC deck and LVS (lm_mlsense 287 um2, lm_senseclk 72 um2), the
+pass the kit's DRC deck and LVS (lm_mlsense 355 um2, lm_senseclk 72 um2), the
 geometry measurement finds all seven matched pairs of the latch equal, and
 the project's own check of LU.b and the wide-line spacing rules finds
 nothing. The search time keeps 4.9 % to the limit at slow_cold, short of the 10 %
