@@ -22,7 +22,9 @@ Whole macro: writes through the write path, preloaded entries, searches at 100 M
 .control
 set num_threads=1
 option klu
-option method=gear
+* At the default reltol the macro run at sf_cold and the wake run at fast_hot stopped with
+* 'timestep too small' at the supply node, after the stacked access devices and the larger latch.
+option method=gear reltol=1e-4
 tran 100p 160n
 rusage trantime
 set wr_singlescale

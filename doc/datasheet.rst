@@ -126,6 +126,11 @@ sit on the gated rail. we, waddr and search reach always-on gates of the
 controller and must be held low, and rst_n high, as the wake bench holds them,
 for the power-down current below to apply.
 
+vref feeds the gates of the 17 reference filters, which are NMOS capacitors,
+and draws their gate current in every state: 64 nA at fast_hot and 6 nA at
+typ (an operating point of lm_vrefrc at each corner, 3.77 nA and 0.35 nA
+for one filter). The power-down current below is that of vdd alone.
+
 Search
 ------
 

@@ -754,9 +754,9 @@ reltol at 1e-4 the same point reaches 0.1 vdd 471 ps after park (509 ps
 before, with a median step of 61 ps about the edge), and the fast_hot point
 runs as well; it had stopped as the stand-in's strobe fell into its 17
 buffers. The sweep tool now copies the deck with the netlists and gives
-every row the hash of both. Case c then passed all 52 points at slow_cold
-and at fast_hot (``tools/sweep_ctrl_power.py``, case c, one deck and one
-netlist set for each corner). Cases a and b were not rerun on this
+every row the hash of both. Case c then passed all 52 points at slow_cold,
+at fast_hot and at typ (``tools/sweep_ctrl_power.py``, case c, one deck and
+one netlist set for each corner). Cases a and b were not rerun on this
 controller.
 
 The same question put to the macro's own flag stage found a fault in
