@@ -103,7 +103,7 @@ figures of the search and wake are in the table of figures below.
        phase that follows
      - write bench
    * - write hold after the rising clk edge that ends the write
-     - 0 ns; the bit lines move 26 to 49 ps after the wordline has closed
+     - 0 ns; the bit lines move 24 to 43 ps after the wordline has closed
        when the pins leave sg13g2_dfrbpq_1 flops
      - write bench, every corner
    * - write setup to the falling clk edge
@@ -149,7 +149,7 @@ While sleep is high the controller drops ready, isolates the outputs, parks
 the search lines and the sense outputs, switches the header off, clamps vddv
 to vss and blocks clk at its pin. The entries stay in the array. When sleep
 falls the header turns on at once, without waiting for clk. The wake detector
-raises wake_ok when vddv passes about 0.95 vdd, and after a minimum precharge
+raises wake_ok when vddv passes about 0.93 vdd, and after a minimum precharge
 interval the outputs are released and a pending search starts. ready follows
 two clk edges later.
 
@@ -157,7 +157,7 @@ Figures
 -------
 
 Every figure below was printed by `signoff run` in the CI run of commit
-5fbec52 (`.ci/run` on a fresh clone), on the named bench, with the drawn
+f1a7a9a (`.ci/run` on a fresh clone), on the named bench, with the drawn
 sensing core (lm_mlsense and lm_senseclk) as extracted by signoff and the rest
 of the macro as schematic with estimated wire loads. Its source is marked
 extracted (the drawn core in the macro), schematic or model. Corners are typ
@@ -172,35 +172,35 @@ fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
      - Corner
      - Bench, source
    * - Search time, search pin to valid
-     - 1.707 ns, 2.852 ns, 2.790 ns, 1.227 ns, 2.253 ns
+     - 1.690 ns, 2.796 ns, 2.737 ns, 1.218 ns, 2.225 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - macro, extracted
    * - Search time with a 5 ps step
-     - 2.795 ns, 2.731 ns
+     - 2.799 ns, 2.737 ns
      - slow_cold, slow_hot
      - search, extracted
    * - Search time of the real-number model and of the transistors
-     - 1.701 ns and 1.688 ns (0.78 %)
+     - 1.700 ns and 1.689 ns (0.67 %)
      - typ
      - model, model and extracted
    * - Flags ahead of valid at the pins
-     - 0.254 ns, 0.382 ns, 0.397 ns, 0.197 ns, 0.327 ns
+     - 0.307 ns, 0.485 ns, 0.488 ns, 0.235 ns, 0.401 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - macro, extracted
    * - Full match minus one-bit miss at the sense instant
-     - 756 mV
+     - 752 mV
      - slow_hot
      - macro, extracted
    * - Energy per search at 100 MHz
-     - 6.77 pJ
+     - 7.31 pJ
      - typ
      - macro, extracted
    * - Latch input offset of 40 samples: mean, sigma, mean plus and minus 3 sigma
-     - -3.0 mV, 12.4 mV, 34.3 mV, -40.3 mV
+     - 0.9 mV, 7.3 mV, 22.9 mV, -21.1 mV
      - typ
      - offset, extracted
    * - Latch offset without mismatch
-     - -0.85 mV, 2.47 mV, 2.22 mV, -3.00 mV
+     - 0.81 mV, -1.00 mV, -3.59 mV, 4.76 mV
      - typ, slow_cold, slow_hot, fast_hot
      - offset (lm_mlsense configuration), extracted
    * - Replica search line to detector trip
@@ -208,19 +208,25 @@ fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
      - typ, slow_cold, slow_hot, fast_hot
      - senseclk (lm_senseclk configuration), extracted
    * - Sleep pin falling to first correct flags
-     - 5.08 ns, 7.54 ns, 8.04 ns, 4.07 ns, 6.15 ns
+     - 5.13 ns, 7.45 ns, 8.01 ns, 4.18 ns, 6.12 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - wake, extracted
    * - Power-down supply current, clk running, inputs held as stated above
-     - 0.096 uA, 2.768 uA
+     - 0.088 uA, 2.561 uA
      - typ, fast_hot
      - wake, extracted
    * - Wake detector threshold, fraction of vdd
-     - 0.950, 0.950, 0.954, 0.955, 0.950
+     - 0.935, 0.941, 0.942, 0.932, 0.940
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
-     - wakedet, schematic
+     - wakedet, schematic (``signoff sim``)
+   * - Wake detector with mismatch, 300 samples a corner: threshold mean and
+       sigma, fraction of vdd; slowest hdr_on to wake_ok
+     - 0.937 and 0.54 %, 3.26 ns; 0.944 and 0.58 %, 4.30 ns; 0.944 and
+       0.58 %, 4.76 ns; 0.934 and 0.53 %, 2.68 ns; every sample wakes
+     - typ, slow_cold, slow_hot, fast_hot
+     - wakemc, schematic (``signoff sim``)
    * - Bit lines moving after the wordline closes, pins from kit flops
-     - 0.029 ns, 0.031 ns, 0.049 ns, 0.026 ns, 0.032 ns
+     - 0.026 ns, 0.027 ns, 0.043 ns, 0.024 ns, 0.028 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - write, schematic
    * - Controller slack after route, 5 % derate: setup, hold
@@ -269,8 +275,7 @@ estimated.
 Not measured
 ------------
 
-- Mismatch of any block other than the sense latch (the wake detector's
-  threshold, the replica against the rows, the sense-clock buffer).
+- Mismatch of the replica against the rows and of the sense-clock buffer.
 - Noise. ngspice's devices are silent in transient, and no .noise estimate
   of the latch was made.
 - The crossings of the supply, temperature and process ranges for the whole

@@ -684,18 +684,80 @@ that is off in power-down, except the set inverter's, went to L = 0.25 um,
 where it leaks a fifth as much, and the divider switches to 2 um, which
 brought it to 29 nA and slowed the answer by 0.05 to 0.08 ns.
 
-The committed cell (wakedet bench, ``signoff sim``, every corner) trips at
+That cell (wakedet bench, ``signoff sim``, every corner) tripped at
 0.950 (typ), 0.950 (slow_cold), 0.954 (slow_hot), 0.955 (fast_hot) and
-0.950 (sf_cold) of vdd, and answers 0.77, 1.09, 1.17, 0.64 and 0.88 ns after
-vddv passes 0.95 vdd, with vddv above 0.998 vdd when wake_ok rises. It draws
+0.950 (sf_cold) of vdd, and answered 0.77, 1.09, 1.17, 0.64 and 0.88 ns after
+vddv passes 0.95 vdd, with vddv above 0.998 vdd when wake_ok rose. It drew
 29 nA in power-down at fast_hot (standalone leakage deck). The comparator
-sees at most 37 mV at its inputs when vddv is at vdd, which sets the slow
-answer. wake_ok now rises 2.0 ns (typ) and 2.7 to 3.0 ns (slow) after the
-header is enabled, against 2.1 ns and 3.2 ns before. Mismatch of the pair
-and mirror was not simulated; the kit's matching figure gives a sigma near
-1 % of vdd for the threshold. The threshold, the short pulses and the dip
-are rows of the project's own configuration at every corner. The answer
-time stays listed.
+saw at most 37 mV at its inputs when vddv was at vdd, which set the slow
+answer. wake_ok rose 2.0 ns (typ) and 2.7 to 3.0 ns (slow) after the
+header is enabled, against 2.1 ns and 3.2 ns before. Its mismatch was not simulated
+then; the next note measures it and replaces the comparator.
+
+Wake detector with mismatch
+---------------------------
+
+With the kit's mismatch models some detectors never raised wake_ok. The
+wakemc bench runs the header and one detector, a fixed-seed mismatch sample
+each run, with 4 pF on vddv beside the header's decoupling (hdr_on to wake_ok
+then matches the whole macro at slow_cold), 300 samples at each of typ,
+slow_cold, slow_hot and fast_hot. On the cell with the 0.95 vdd threshold
+(``signoff sim``, wakemc) 1 sample at slow_hot and 2 at fast_hot never woke,
+and the slowest that woke took 5.04 ns (typ) and 6.58 ns (slow_cold) from
+hdr_on. A slow ramp of vddv with mismatch (300 samples at slow_hot, a deck
+of the same detector alone) gave a threshold of 0.951 vdd with a sigma of
+1.83 % of vdd, 2 samples above 0.999 vdd, which is where the rail settles
+with the dividers on. Near balance cmp_n also stopped short of the skewed
+set inverter's trip point.
+
+Cause: the threshold sat 2.6 sigma below the settled rail. The same ramp
+with the dividers 2 um wide and four times as long (same resistance) gave
+a sigma of 1.10 %, so the rhigh legs, 0.5 um wide, gave about 1.5 % and the
+pair and mirror about 1 %.
+
+Attempts, each on the ramp deck at slow_hot and the wakemc deck:
+
+1. Wide dividers with the pair at 4/0.5 and the mirror at 12/0.5, keeping
+   the skewed set inverter: the larger mirror's resting level fell below the
+   inverter's trip point, and the threshold fell to 0.863 vdd with a sigma
+   of 3.9 %. The set stage must follow the mirror, not a fixed trip point.
+2. A second stage, a PMOS common source on cmp_n against a long NMOS sink,
+   in place of the set inverter: sigma 0.64 %, every sample woke, but the
+   slowest took 6.71 ns at slow_hot. The tail carried 6 uA, and cmp_n slewed
+   from vdd to the second stage's trip in about 2 ns.
+3. More tail current with a 24/0.5 mirror: 3.5 ns nominal at slow_hot, but
+   armed on a rail already at 0.85 vdd (a short header-off pulse) the
+   mirror's gate, left floating high while disarmed, held the mirror off
+   for 1 to 2 ns, cmp_n fell and set rose to vdd: a false wake.
+
+Fix: the dividers are 2 um wide (64 um each) and set the threshold at 0.93
+vdd, more than nine sigma below the settled rail. The pair is 4/0.5, the mirror
+16/0.5, and a second stage drives set rail to rail within 10 mV of vddv.
+While disarmed the mirror's source is switched off and its gate pulled low,
+so at arming cmp_n starts high whatever the rail, and set is held low for
+0.6 to 0.75 ns after arming. The arm and arm_n gates are stronger, so the
+comparator is up within 0.3 ns of header enable. A dc sweep of vddv on the
+comparator without mismatch trips at 0.928 to 0.934 vdd over the four
+corners; the tail draws 100 to 270 uA, only from header enable to wake_ok.
+
+The committed cell (``signoff sim``, wakemc, 300 samples at each corner):
+every sample wakes, the slowest in 3.26 ns (typ), 4.30 ns (slow_cold),
+4.76 ns (slow_hot) and 2.68 ns (fast_hot) from hdr_on, against 3.05, 3.98,
+4.42 and 2.52 ns without mismatch. On its 3.4 to 4.2 mV/ns ramp a sample reads a
+threshold of 0.937, 0.944, 0.944 and 0.934 vdd on average, with a sigma of
+0.54, 0.58, 0.58 and 0.53 % of vdd, and 0.959 vdd at the highest.
+The nominal answer is 0.7 to 0.8 ns slower than the old cell's at the slow
+corners (3.21 and 3.63 ns), because cmp_n has to slew to the second
+stage's trip. The wake bench with the extracted core (``signoff sim``)
+gives 8.12 ns at slow_cold and 8.71 ns at slow_hot from the sleep fall to
+the first correct flags, 4.27 and 4.31 ns of it after wake_ok, and 2.589 uA
+in power-down at fast_hot (the mirror switch leaks 24 nA). Adding the
+slowest sample's delay over the nominal one (0.32 and 0.34 ns) gives 8.43
+and 9.05 ns, inside the 10 ns limit; the wakedet_mismatch_answer row's
+5.5 ns bound keeps that sum inside 10 ns while the macro spends at most
+4.4 ns after wake_ok. In the whole macro sleep falling to wake_ok takes
+3.85 and 4.40 ns, against 3.98 and 4.42 ns from hdr_on in the wakemc bench,
+so its 4 pF, if anything, loads the rail more than the periphery does.
 
 Neighbour coupling with the plan's estimate
 -------------------------------------------

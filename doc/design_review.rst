@@ -6,7 +6,7 @@ They worked concrete cases through the plan and reported only faults that they
 could show. A second review of the plan added five cases (R1 to R5), and a
 review of the first cut, after the whole macro first worked at five corners on
 the schematic, added nine (FC1 to FC9), and the block runs at the crossings of
-the ranges added three (X1 to X3). Each row
+the ranges added three (X1 to X3), and the detector's mismatch runs one (M1). Each row
 below gives the failing case, its severity, the fix and the test or run that
 covers it. Where nothing covers a case yet, the row says so and the case is
 listed in ``signoff/pending``.
@@ -52,8 +52,9 @@ Findings
      - macro bench: every flag flips between the searches at 80 and 90 ns,
        exactly one valid rise per search is required, every flag must be at a
        clean level when valid rises, and flag_lead_ns prints the margin of the
-       last flag before valid. The margin is 0.29 ns at slow_hot but 0.15 ns
-       at fast_hot, short of the 0.2 ns asked for, and is listed.
+       last flag before valid. After the miss path of the flag stage was
+       sped up the project's flag_lead row (0.2 ns) holds at every corner
+       (design notes, flags ahead of valid).
    * - DR4
      - A full match between two rows that miss on every bit loses about
        175 mV to neighbour coupling.
@@ -72,8 +73,8 @@ Findings
        never switched off while sleep is low.
      - wake bench starts from reset with sleep low. The short-pulse sweep of
        the controller power bench (``make sweep-ctrl-power``, typ, 32 points
-       at two clk phases) ends awake at every point, and fails at one point
-       on the park pulse listed under R3.
+       at two clk phases) ends awake at every point; the park pulse found
+       there is closed under R3.
    * - DR6
      - A running clk in power-down costs 3.6 to 7 uA at fast_hot.
      - serious
@@ -149,10 +150,9 @@ Findings
        until a fresh rise of wake_okd, which closed the 0.6 ns release when
        sleep falls as it enters OFF.
      - wakedet bench (wakedet_short_pulses row, every corner). Short-pulse
-       sweep of the controller power bench: 52 of 52 points at typ, 51 of 52
-       at fast_hot (one did not run), and at slow_cold 30 points flagged for
-       the bench's stand-in flags settling later than the check allows
-       (design notes). Listed.
+       sweep of the controller power bench: 52 of 52 points at typ,
+       slow_cold and fast_hot on one deck (design notes). The entry and
+       unblock cases were not rerun on this controller; listed.
    * - R4
      - The asynchronous unblock of clk sends a runt or late edge to the state
        flops.
@@ -224,8 +224,8 @@ Findings
        longer change the figure; we, waddr and search must be held low and
        rst_n high in power-down, as the datasheet states and the wake bench
        holds them. The cell's access devices are stacked pairs, which cut
-       the array's leakage: 2.563 uA at fast_hot (``signoff sim``), 14.6 %
-       under the limit.
+       the array's leakage: 2.561 uA at fast_hot (CI run of f1a7a9a),
+       14.6 % under the limit.
      - wake bench, sleep_current row at fast_hot.
    * - FC8
      - A key bit that arrives after go is lost silently.
@@ -239,7 +239,7 @@ Findings
      - The write hold is near zero when the write pins come from a kit flop.
      - serious
      - None needed: with sg13g2_dfrbpq_1 flops on the pins the bit lines
-       move 26 to 49 ps after the wordline has closed and every state is
+       move 24 to 43 ps after the wordline has closed and every state is
        written. A waddr race that the controller flow's hold check found
        does not appear with kit flops in the transistor controller.
      - write bench (write_flop_errors and write_flop_hold) and address bench
@@ -256,8 +256,10 @@ Findings
        follows the transistors, so every offset sample moves by -8 mV (ss
        with bcs passives) or +11 mV (ff with wcs passives).
      - moderate
-     - None yet. A reference-side capacitor built from the matchline's own
-       junctions and overlaps would track it. Listed.
+     - The reference filter's capacitor is an NMOS gate in inversion, which
+       follows the transistors. The shift is under 1 mV (offset bench without
+       mismatch at the two crossings, schematic latch); the gate draws 64 nA
+       from vref at fast_hot, stated in the datasheet.
      - offset bench at the crossings, ``make crossings``.
    * - X3
      - The offset bench stopped 0.8 ns after the sense edge, so near balance
@@ -266,3 +268,9 @@ Findings
      - moderate
      - The bench runs 4 ns past the sense edge.
      - offset bench at every corner of the lm_mlsense configuration.
+   * - M1
+     - With mismatch, 3 of 1200 samples never raised wake_ok: threshold
+       0.95 vdd, spread 1.8 % of vdd, rail settling at 0.999 vdd.
+     - serious
+     - Threshold 0.93 vdd, wider dividers, larger pair, second gain stage.
+     - wakemc bench, 300 samples at four corners.
