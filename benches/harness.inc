@@ -22,10 +22,12 @@ xdut vdd 0 vref clk rst_n sleep search
 
 * WAKE DETECTOR STATE
 * every bench starts awake with the rail up, where the detector's latch is set and its
-* comparator disarmed. Without these the operating point at slow_cold failed in gmin and
-* source stepping once the latch was added.
+* comparator disarmed: set held low by hold, the mirror's gate pulled low. Without these the
+* operating point at slow_cold failed in gmin and source stepping once the latch was added.
+* cmp_n is left free: disarmed, it floats with the switched-off mirror source, and holding it
+* at vdd stopped the macro bench at fast_hot with 'timestep too small' at 0.25 ns.
 .ic v(xdut.xwk.q)={vdd} v(xdut.xwk.qb)=0 v(xdut.xwk.arm)=0 v(xdut.xwk.arm_n)={vdd}
-.ic v(xdut.xwk.set)=0 v(xdut.xwk.cmp_n)={vdd} v(xdut.xwk.clear)=0
+.ic v(xdut.xwk.set)=0 v(xdut.xwk.clear)=0 v(xdut.xwk.hold)={vdd} v(xdut.xwk.mir)=0
 
 * PIN LOADS
 * a flip-flop input and 5 fF on every flag pin, the flops on a supply of their own

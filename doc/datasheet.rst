@@ -83,8 +83,13 @@ Ports
 Timing at the pins
 ------------------
 
-Inputs are driven through 50 ohm with 100 ps edges in every bench. The
-figures of the search and wake are in the table of figures below.
+Inputs are driven through 50 ohm with 100 ps edges in every bench, and every
+output (match_0 to match_15, valid and ready) drives one sg13g2_dfrbpq_1 D
+input and 5 fF. The timing figures hold at that load. The flags leave the
+macro from their latches' output inverters and valid from an sg13g2_nand2_2,
+with no buffer, so a heavier load or a long route on these pins slows the
+search time and needs a buffer beside the macro. The figures of the search
+and wake are in the table of figures below.
 
 .. list-table::
    :header-rows: 1
@@ -126,10 +131,15 @@ sit on the gated rail. we, waddr and search reach always-on gates of the
 controller and must be held low, and rst_n high, as the wake bench holds them,
 for the power-down current below to apply.
 
-vref feeds the gates of the 17 reference filters, which are NMOS capacitors,
-and draws their gate current in every state: 64 nA at fast_hot and 6 nA at
-typ (an operating point of lm_vrefrc at each corner, 3.77 nA and 0.35 nA
-for one filter). The power-down current below is that of vdd alone.
+vref feeds the gates of the 17 reference filters, which are NMOS capacitors.
+With the periphery on it draws their gate current: 64 nA at fast_hot and 6 nA
+at typ (an operating point of lm_vrefrc at each corner, 3.77 nA and 0.35 nA
+for one filter). In power-down each latch's input device also holds the
+filtered reference on its gate over a channel at 0 V and adds its gate
+current; the settled vref current in power-down was not measured. The wake
+bench's power-down window holds vref still recharging through its 10 kohm
+source after entry, VREFFIG. The power-down current below is that of vdd
+alone.
 
 Search
 ------
@@ -276,6 +286,8 @@ Not measured
 ------------
 
 - Mismatch of the replica against the rows and of the sense-clock buffer.
+- The settled vref current in power-down, where the latch inputs add their
+  gate current to the filters'.
 - Noise. ngspice's devices are silent in transient, and no .noise estimate
   of the latch was made.
 - The crossings of the supply, temperature and process ranges for the whole

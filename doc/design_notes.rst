@@ -759,6 +759,15 @@ and 9.05 ns, inside the 10 ns limit; the wakedet_mismatch_answer row's
 3.85 and 4.40 ns, against 3.98 and 4.42 ns from hdr_on in the wakemc bench,
 so its 4 pF, if anything, loads the rail more than the periphery does.
 
+The first CI run of this cell (commit 8379df8) stopped the macro bench at
+fast_hot with 'timestep too small' at vdd_src, 0.25 ns into the run. The
+benches' initial conditions still held cmp_n at vdd, as the old cell's
+pull-up did while disarmed; in the new cell cmp_n then floats with the
+switched-off mirror source, and the held node was released into the mirror
+at the first step. A copy of that run's deck with cmp_n left free and hold
+and the mirror's gate set to their disarmed levels passed the same point;
+the benches now set those.
+
 Neighbour coupling with the plan's estimate
 -------------------------------------------
 
