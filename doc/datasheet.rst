@@ -138,8 +138,11 @@ for one filter). In power-down each latch's input device also holds the
 filtered reference on its gate over a channel at 0 V and adds its gate
 current; the settled vref current in power-down was not measured. The wake
 bench's power-down window holds vref still recharging through its 10 kohm
-source after entry, VREFFIG. The power-down current below is that of vdd
-alone.
+source after entry, 25 mV below the pin at the window's start at fast_hot;
+the vref pin current over that window averages 1.12 uA at fast_hot and
+0.71 uA at typ ((0.78 vdd - v(vref)) / 10 kohm from the vref node that the
+wake bench saved in the CI run named under Figures). The power-down current
+below is that of vdd alone.
 
 Search
 ------
@@ -167,7 +170,7 @@ Figures
 -------
 
 Every figure below was printed by `signoff run` in the CI run of commit
-f1a7a9a (`.ci/run` on a fresh clone), on the named bench, with the drawn
+91de18e (`.ci/run` on a fresh clone), on the named bench, with the drawn
 sensing core (lm_mlsense and lm_senseclk) as extracted by signoff and the rest
 of the macro as schematic with estimated wire loads. Its source is marked
 extracted (the drawn core in the macro), schematic or model. Corners are typ
@@ -182,11 +185,11 @@ fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
      - Corner
      - Bench, source
    * - Search time, search pin to valid
-     - 1.690 ns, 2.796 ns, 2.737 ns, 1.218 ns, 2.225 ns
+     - 1.690 ns, 2.820 ns, 2.737 ns, 1.218 ns, 2.213 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - macro, extracted
    * - Search time with a 5 ps step
-     - 2.799 ns, 2.737 ns
+     - 2.823 ns, 2.737 ns
      - slow_cold, slow_hot
      - search, extracted
    * - Search time of the real-number model and of the transistors
@@ -201,7 +204,9 @@ fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
      - 752 mV
      - slow_hot
      - macro, extracted
-   * - Energy per search at 100 MHz
+   * - Energy per search at 100 MHz, the largest of the macro bench's
+       searches that no write overlaps: the search at 90 ns, key 0x0000 to
+       0xFFFF, which flips every key bit and every flag
      - 7.31 pJ
      - typ
      - macro, extracted
@@ -214,27 +219,27 @@ fast_hot (ff, 1.32 V, 105 C) and sf_cold (sf, 1.08 V, -40 C).
      - typ, slow_cold, slow_hot, fast_hot
      - offset (lm_mlsense configuration), extracted
    * - Replica search line to detector trip
-     - 0.305 ns, 0.553 ns, 0.518 ns, 0.195 ns
+     - 0.315 ns, 0.571 ns, 0.536 ns, 0.202 ns
      - typ, slow_cold, slow_hot, fast_hot
      - senseclk (lm_senseclk configuration), extracted
    * - Sleep pin falling to first correct flags
-     - 5.13 ns, 7.45 ns, 8.01 ns, 4.18 ns, 6.12 ns
+     - 5.65 ns, 8.10 ns, 8.70 ns, 4.57 ns, 6.70 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
      - wake, extracted
    * - Power-down supply current, clk running, inputs held as stated above
-     - 0.088 uA, 2.561 uA
+     - 0.087 uA, 2.581 uA
      - typ, fast_hot
      - wake, extracted
    * - Wake detector threshold, fraction of vdd
      - 0.935, 0.941, 0.942, 0.932, 0.940
      - typ, slow_cold, slow_hot, fast_hot, sf_cold
-     - wakedet, schematic (``signoff sim``)
+     - wakedet, schematic
    * - Wake detector with mismatch, 300 samples a corner: threshold mean and
        sigma, fraction of vdd; slowest hdr_on to wake_ok
      - 0.937 and 0.54 %, 3.26 ns; 0.944 and 0.58 %, 4.30 ns; 0.944 and
        0.58 %, 4.76 ns; 0.934 and 0.53 %, 2.68 ns; every sample wakes
      - typ, slow_cold, slow_hot, fast_hot
-     - wakemc, schematic (``signoff sim``)
+     - wakemc, schematic
    * - Bit lines moving after the wordline closes, pins from kit flops
      - 0.026 ns, 0.027 ns, 0.043 ns, 0.024 ns, 0.028 ns
      - typ, slow_cold, slow_hot, fast_hot, sf_cold

@@ -121,6 +121,13 @@ starts each command bench marked no_corners once for every corner (five
 identical runs of the controller bench and of the flow, each in its own
 folder), which costs cores but not much time.
 
+The CI run of 91de18e (fresh clone, empty HOME) took 5792 s for `make
+test`, against the 30 minutes we aim at and inside the two hours allowed.
+The spec check of latchmatch took 4174 s and its two faults 1304 s. The
+macro and wake benches run at reltol 1e-4 since the stacked access devices
+and the larger latch, about 2.3 times slower than at the default, and the
+wakemc bench adds 1200 short runs (about 40 CPU minutes).
+
 Search time at slow
 -------------------
 
@@ -767,6 +774,15 @@ switched-off mirror source, and the held node was released into the mirror
 at the first step. A copy of that run's deck with cmp_n left free and hold
 and the mirror's gate set to their disarmed levels passed the same point;
 the benches now set those.
+
+With the new detector the first search of the macro bench at slow_cold takes
+2.820 ns (CI run of 91de18e) against 2.796 ns with the old one (CI run of
+f1a7a9a), while its eight later searches moved by less than 0.5 ps. The
+search deck's figure at slow_cold (5 ps step) moved the same way, 2.823
+against 2.799 ns (CI runs of 8379df8 and f1a7a9a). In the macro runs vddv, vref and
+the replica matchline were equal to 0.01 mV at 2, 5, 9 and 9.9 ns, before
+that search; the cause was not found. Both figures stay inside the 3.0 ns
+limit.
 
 Neighbour coupling with the plan's estimate
 -------------------------------------------

@@ -35,7 +35,7 @@ Results
 -------
 
 The figures below were printed by `signoff run` in the CI run of this
-design (`.ci/run` on a fresh clone of commit f1a7a9a), on the bench and at the
+design (`.ci/run` on a fresh clone of commit 91de18e), on the bench and at the
 corner named. Rows marked extracted core ran with the drawn lm_mlsense and
 lm_senseclk as extracted by signoff and the rest of the macro (array, drivers,
 controller) as schematic, which is what the specification asks for those
@@ -47,15 +47,15 @@ OpenROAD flow.
 |---|---|---|---|---|---|---|
 | function (errors) | 0 | 0 | typ, slow_cold, slow_hot, fast_hot, sf_cold | macro | extracted core | met |
 | flags_checked | at least 96 | 144 | every corner | macro | extracted core | met |
-| search_time | at most 3.0 ns | 2.796 ns / 2.737 ns | slow_cold / slow_hot | macro | extracted core | met |
+| search_time | at most 3.0 ns | 2.820 ns / 2.737 ns | slow_cold / slow_hot | macro | extracted core | met |
 | search_time_typ (stretch) | at most 1.8 ns | 1.690 ns | typ | macro | extracted core | met |
 | ml_margin | at least 150 mV | 752 mV | slow_hot | macro | extracted core | met |
-| search_energy | at most 8 pJ | 7.31 pJ | typ | macro | extracted core | met |
+| search_energy | at most 8 pJ | 7.31 pJ (search at 90 ns, key 0x0000 to 0xFFFF) | typ | macro | extracted core | met |
 | latch_offset (mean plus 3 sigma, 40 samples) | at most 60 mV | 22.9 mV (mean 0.9 mV, sigma 7.3 mV, mean minus 3 sigma -21.1 mV) | typ | offset | extracted core | met |
 | latch_offset_stretch | at most 30 mV | 22.9 mV (-21.1 mV at the low end) | typ | offset | extracted core | met |
 | wake_function (errors) | 0 | 0 | every corner | wake | extracted core | met |
-| wake_time | at most 10 ns | 7.45 ns / 8.01 ns | slow_cold / slow_hot | wake | extracted core | met |
-| sleep_current | at most 3 uA | 2.561 uA | fast_hot | wake | extracted core | met |
+| wake_time | at most 10 ns | 8.10 ns / 8.70 ns | slow_cold / slow_hot | wake | extracted core | met |
+| sleep_current | at most 3 uA | 2.581 uA | fast_hot | wake | extracted core | met |
 | model_search_time | at most 10 % | 0.67 % (model 1.700 ns, transistors 1.689 ns) | typ | model | extracted core | met |
 | ctrl_bench (failures) | 0 | 0 | once | ctrl_bench | RTL in Icarus | met |
 | ctrl_checks | at least 20 | 1405 | once | ctrl_bench | RTL in Icarus | met |
@@ -68,23 +68,26 @@ signoff's figure for the two offset rows is the mean plus three sigma of the
 the offsets that the same 40 runs printed; it is inside both limits.
 
 Rows of the project's own, from the same CI run. The search, macro and model
-rows ran with the extracted core; the wakedet, write and address benches
+rows ran with the extracted core; the wakedet, wakemc, write and address benches
 simulate their blocks as schematics, and the two drawn-cell rows their
 extracted cells alone:
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| search_time_fine (5 ps step) | at most 3.0 ns | 2.799 ns / 2.737 ns | slow_cold / slow_hot | search | met |
+| search_time_fine (5 ps step) | at most 3.0 ns | 2.823 ns / 2.737 ns | slow_cold / slow_hot | search | met |
 | flag_lead | at least 0.2 ns | 0.235 ns at fast_hot, 0.31 to 0.49 ns elsewhere | every corner | macro | met |
 | model_search_time_typ | at most 1.8 ns | 1.700 ns | typ | model | met |
-| wakedet_threshold | 0.93 to 0.97 vdd | 0.950 to 0.955 | every corner | wakedet | met |
+| wakedet_threshold | 0.91 to 0.95 vdd | 0.932 to 0.942 | every corner | wakedet | met |
+| wakedet_mismatch_wakes (samples that never wake) | 0 | 0 of 300 at each corner | typ, slow_cold, slow_hot, fast_hot | wakemc | met |
+| wakedet_mismatch_answer (slowest hdr_on to wake_ok) | at most 5.5 ns | 4.76 ns (slow_hot), 4.30 ns (slow_cold) | typ, slow_cold, slow_hot, fast_hot | wakemc | met |
+| wakedet_mismatch_threshold (highest sample) | at most 0.98 vdd | 0.959 | typ, slow_cold, slow_hot, fast_hot | wakemc | met |
 | wakedet_short_pulses, wakedet_dip_hold | 0 | 0 | every corner | wakedet | met |
 | write_flop_errors | 0 | 0 | every corner | write | met |
 | write_flop_hold | at least 0 ns | 0.024 ns (fast_hot) to 0.043 ns | every corner | write | met |
 | write_address_runt | at most 0.1 vdd | 0.0002 vdd | every corner | address | met |
 | write_address_writes | 0 | 0 | every corner | address | met |
 | latch_offset_systematic (lm_mlsense) | -15 to 15 mV | -3.6 to 4.8 mV | typ, slow_cold, slow_hot, fast_hot | offset, drawn cell | met |
-| replica_fall (lm_senseclk) | at most 1.0 ns | 0.553 ns | slow_cold (worst) | senseclk, drawn cell | met |
+| replica_fall (lm_senseclk) | at most 1.0 ns | 0.571 ns | slow_cold (worst) | senseclk, drawn cell | met |
 
 The planted faults (a replica stack drawn too weak, the write gate on ready
 dropped, a dummy gate left out of the latch's input pair, and the widths of
@@ -93,7 +96,7 @@ the same run. Both drawn cells
 pass the kit's DRC deck and LVS (lm_mlsense 355 um2, lm_senseclk 72 um2), the
 geometry measurement finds all seven matched pairs of the latch equal, and
 the project's own check of LU.b and the wide-line spacing rules finds
-nothing. The search time keeps 6.8 % to the limit at slow_cold, short of the
+nothing. The search time keeps 6.0 % to the limit at slow_cold, short of the
 10 % that the design review asks for (``doc/design_notes.rst``).
 
 The open items, each with its reason, are listed in ``signoff/pending``.
