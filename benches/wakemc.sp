@@ -16,8 +16,9 @@ xhd hdr_on vdd vddv 0 lm_header
 xwk vddv hdr_on wake_ok vdd 0 lm_wakedet
 
 * GATED DOMAIN
-* the periphery on vddv beside the header's own decoupling: with 4 pF the rail's rise and
-* the detector's answer at slow_cold match hdr_on to wake_ok in the whole macro
+* the periphery on vddv beside the header's own decoupling: with 4 pF, hdr_on to wake_ok
+* without mismatch is 0.03 to 0.16 ns longer at the slow corners than sleep to wake_ok in
+* the whole macro's wake bench, so the load is if anything heavier than the periphery
 cgated vddv 0 4p
 
 * WAKE_OK LOAD

@@ -31,9 +31,10 @@ xms msrc arm_n vdd vdd sg13_lv_pmos w=16.0u l=0.25u as=5.44p ad=5.44p ps=32.68u 
 xmd mir arm_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SECOND STAGE
-* common source on the mirror's supply against a weak long sink: set swings rail to rail
-* within 10 mV of vddv, where cmp_n alone stopped short of the set inverter near balance
-* it trips at 0.928 to 0.934 vdd over the corners (dc sweep of vddv, no mismatch)
+* common source on the mirror's supply against a weak long sink: set rises from 0.1 to 0.8 vdd
+* while vddv rises 1.0 to 1.8 % of vdd and reaches 0.87 to 0.90 vdd, well past the latch's
+* trip, where cmp_n alone stopped short of the set inverter near balance
+* set crosses half rail at 0.928 to 0.934 vdd over the corners (dc sweep of vddv, no mismatch)
 xp6 set cmp_n msrc vdd sg13_lv_pmos w=4.0u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn7 set arm   vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * set is held low while disarmed and for 0.6 to 0.75 ns after arming (slow fall of hold), while the

@@ -739,7 +739,8 @@ Attempts, each on the ramp deck at slow_hot and the wakemc deck:
 
 Fix: the dividers are 2 um wide (64 um each) and set the threshold at 0.93
 vdd, more than nine sigma below the settled rail. The pair is 4/0.5, the mirror
-16/0.5, and a second stage drives set rail to rail within 10 mV of vddv.
+16/0.5, and a second stage drives set from 0.1 to 0.8 vdd while vddv rises
+1.0 to 1.8 % of vdd (dc sweep, four corners), well past the latch's trip.
 While disarmed the mirror's source is switched off and its gate pulled low,
 so at arming cmp_n starts high whatever the rail, and set is held low for
 0.6 to 0.75 ns after arming. The arm and arm_n gates are stronger, so the
